@@ -1,0 +1,67 @@
+"""Trim bench: the five-step search, then the pulse at the picked code and its two neighbours."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure, search, tx
+from .spice import ROOT, Setup, SimulationError, corner
+
+TEMP = 25
+VDD = 1.8
+PULSE_DATA = [1, 1]          # two high one-monocycle bursts after the warm-up
+
+
+def centre_frequency(setup, code, temp=TEMP, vdd=VDD):
+    """f_c of the one-monocycle high pulse at a code, GHz."""
+    time, output, supply = tx.transmit(setup, code, temp, vdd, 1, PULSE_DATA, name=f"pulse_code{code:02d}")
+    frequency = None
+    energy = 0
+    for start in tx.decks.symbol_starts(len(PULSE_DATA)):
+        frequency, burst = measure.spectrum(time, output, start, start + tx.decks.CLOCK_PERIOD / 2)
+        energy = energy + burst
+    return measure.peak_frequency(frequency, energy) / 1e9
+
+
+def bench(setup):
+    code, counts = search.search(setup, temp=TEMP, vdd=VDD)
+    print(f"code = {code}")
+    print("search counts: " + ", ".join(f"{c}:{n}" for c, n in sorted(counts.items())))
+    print(f"target_count = {search.target_count():.2f}")
+
+    codes = [c for c in (code - 1, code, code + 1) if 0 <= c < 2 ** search.BITS]
+    frequencies = {c: centre_frequency(setup, c) for c in codes}
+    centre = frequencies[code]
+    steps = [abs(frequencies[c] - centre) / centre * 100 for c in codes if c != code]
+
+    for c in codes:
+        print(f"fc_code{c:02d}_ghz = {frequencies[c]:.4f}")
+    print(f"fc_trimmed_ghz = {centre:.4f}")
+    print(f"step_pct = {max(steps):.3f}")
+    return code, frequencies
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="tt, ss, ff, sf or fs (outside signoff)")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "trim"))
+    args = parser.parse_args(argv)
+    try:
+        if "SIGNOFF_HEADER" in os.environ:
+            bench(Setup.from_signoff())
+        else:
+            if args.corner is None:
+                raise SimulationError("give --corner outside signoff")
+            corner(args.corner)
+            setup = Setup.standalone(args.corner, TEMP, VDD, Path(args.folder) / args.corner)
+            print(f"corner {args.corner}, {TEMP} C, {VDD} V, schematic")
+            bench(setup)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
