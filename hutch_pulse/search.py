@@ -8,8 +8,10 @@ PRESCALE = 4                 # ring_out to div_out
 TARGET_GHZ = 4.0
 
 # K = f_c / f_ring at the typical corner, measured on the search deck and the
-# whole macro at the same codes (make calibrate, recorded in the datasheet).
-K = 7.77
+# whole macro at the same codes: make calibrate (schematic, tt, 25 C, 1.8 V,
+# codes 11, 15 and 19) gave 8.574, 7.878 and 7.451, mean 7.9675. The spread
+# of 14 % is the window-tracking fault of doc/notes/dl_core-window-tracking.md.
+K = 7.9675
 
 
 def target_count(k=None, target_ghz=TARGET_GHZ):
