@@ -1,0 +1,66 @@
+PYTHON ?= python3
+CORNER ?= tt
+N ?= 1
+COUNTER := build/counter/hp_counter_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup counter test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
+
+all: counter
+
+# PYTHON PACKAGES
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+setup: build/setup.stamp
+
+# COUNTER
+# Verilator through ngspice's vlnggen gives the d_cosim model of the counter.
+$(COUNTER): rtl/hp_counter.sv rtl/hp_counter_cosim.v
+	rm -rf build/counter && mkdir -p build/counter
+	cd build/counter && ngspice vlnggen $(CURDIR)/rtl/hp_counter_cosim.v $(CURDIR)/rtl/hp_counter.sv > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	test -f $(COUNTER) || { echo "vlnggen built no $(COUNTER)"; tail -20 build/counter/vlnggen.log; exit 1; }
+
+counter: $(COUNTER)
+
+# TESTS
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup counter
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
+
+# BENCHES OUTSIDE SIGNOFF
+tx: setup counter
+	$(PYTHON) -m hutch_pulse.tx --corner $(CORNER) --n $(N) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
+trim: setup counter
+	$(PYTHON) -m hutch_pulse.trim --corner $(CORNER)
+
+calibrate: setup counter
+	$(PYTHON) -m hutch_pulse.calibrate
+
+# RECORDED RUNS
+# RECORD is codes, over-n, passives or stages; CODES="a b ..." narrows the code sweep
+record: setup counter
+	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES))
+
+# PLOTS
+# doc/pulses.png is generated here and committed
+plots: setup counter
+	$(PYTHON) -m hutch_pulse.plots
+
+# NOT BUILT YET
+model datasheet core-signoff:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
