@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, and the plan was fixed before the first cut. A second review of the plan, again by reading only, raised five more cases (C1 to C5). The table keeps each finding, what we did about it, the test or run that covers it, and what the first cut measured. Every figure is schematic, from the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and what the first cut measured
+   * - R1
+     - Slow passive poles (a 5.5 GHz pg pole, a 30 ps differentiator) pull the N = 1 peak from 4.46 GHz to 3.23 GHz, and the res and cap corners then move it by about 12 % at a fixed D, which the ring cannot see.
+     - serious
+     - Every passive pole at 20 GHz or more was planned. The first cut could not hold that and deliver amplitude (9.9 mV at the loads with every pole at 20 GHz), so the filter keeps a slower differentiator and the res and cap corners move f_c by 8.1 % (see doc/notes/band_filter-pole-rule.md).
+     - trim_accuracy at tt, ss and ff; centre_frequency; ``make record RECORD=over-n`` and ``RECORD=passives`` at tt. ``make record RECORD=over-n CORNER=tt`` (schematic, tt, 25 C, 1.8 V, picked code 14): f_c 3.99, 3.93, 4.47, 4.47, 4.63, 4.62, 4.69 and 4.65 GHz for N = 1 to 8, so f_c rises 17 % from N = 1 to N = 8 and only N = 1 is trimmed. ``RECORD=passives`` at code 14: 3.99 GHz nominal, 3.83 GHz with res and cap high, 4.16 GHz low (-3.9 % and +4.3 %).
+   * - R2
+     - The amplitude chain left out the differentiator loss, the loading of the series MIM and the body effect of a substrate follower, so ss at -40 C and 1.62 V gives about 61 mV.
+     - serious
+     - Cascoded stacks, source-tied followers (nfet_01v8_lvt with body on source, deep n-well in layout). The chain is still about two times short at every corner. Two attempts are recorded in doc/notes/band_filter-pole-rule.md and doc/notes/balun-amplitude-second-attempt.md.
+     - amplitude_high at every corner; supply_power at tt; ``make record RECORD=stages`` at tt. ``make record RECORD=stages CORNER=tt`` (schematic, tt, 25 C, 1.8 V, code 14, N = 1): high symbol 289.6 mV peak-to-peak at pg, 244.9 mV across bin and vr, 98.7 mV differential at the loads; low symbol 149.4, 122.3 and 49.1 mV. The balun passes 0.40 of the differentiated spike to the loads.
+   * - R3
+     - A T0 driver of the taps' kind inverts, so the test loop holds 10 inversions and latches, and T0 rises on the falling clock edge.
+     - serious
+     - T0 driver from the cell's last two stages, non-inverting; 27 inversions around the loop; the ring bench starts in normal mode and raises test after t = 0.
+     - ring_start at codes 0 and 31 at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met, 1.65 and 2.13 ns at tt, 4.83 and 6.44 ns at ss, 1.29 and 1.68 ns at ff, each followed by eight steady div_out edges. The planted fault ring_gate_wrong_polarity (the ring gate on the wrong test polarity) makes the ring bench fail at tt: div_out never moves after test rises.
+   * - R4
+     - With I_s = I_u (30 + code) the DAC scales only the starved part of D, so code 31 at ss gives about 109 ps and leaves one code for mismatch.
+     - serious
+     - I_s = I_u (16 + code). The unstarved part came out at 67 ps (tt), not 50 ps, so the codes were centred instead (see doc/notes/delay_cell-starving.md).
+     - trim_step at every corner; ring bench at codes 0 and 31; ``make record RECORD=codes`` at tt, ss and ff. ``make record RECORD=codes CORNER=tt`` (schematic, tt, 25 C, 1.8 V): D falls from 137.8 ps at code 0 to 91.5 ps at code 31 and crosses 110 ps between codes 10 and 11; the step of D is 2.99 % at code 0, 1.5 % near 110 ps and 0.55 % at code 31. The ring runs from 383 to 571 MHz (counts 92 to 137 over the window; the count is not monotonic by one count between codes 21 and 22). The trim picks code 14 (D = 105.0 ps), not the planned code near 110 ps, because window 1, not D, sets the N = 1 lobe (doc/notes/dl_core-window-tracking.md).
+   * - R5
+     - 100 counts of div_out at 125 MHz take 0.8 us, so a search needs about 13 min and CI passes 30 min.
+     - moderate
+     - Both edges of div_out over 48 clk cycles (about 120 counts). The search deck still costs far more than planned, because any XSPICE event element in an ngspice deck makes the analog solver take about three times as many time points (see doc/notes/search-deck-cost.md).
+     - CPU time of one search and of the whole CI, recorded in the README. One search (five ngspice runs of the search deck, tt, 25 C, 1.8 V, schematic) took 581 s of CPU on this machine, with other runs beside it. The whole signoff run took 27 min of wall time and 172 min of CPU on 8 cores; the CI total is in the README.
+   * - R6
+     - Without the tap buffers the search deck's ring runs faster than the macro's, so K differs between the deck and silicon.
+     - moderate
+     - Tap buffers inside dl_core, so every deck carries the real tap loads; K measured on the search deck; dl_core is the first instance of every deck.
+     - trim_accuracy, whose pulse check uses the same core as the search. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met at tt (3.989 GHz at code 14); missed at ss (3.223 GHz) and ff (4.528 GHz) and at mismatch sample 5 (4.292 GHz). K measured by ``make calibrate`` is 8.57, 7.88 and 7.45 at codes 11, 15 and 19 (tt, 25 C, 1.8 V): K is not a constant, because window 1 does not track D (doc/notes/dl_core-window-tracking.md). Listed in signoff/pending.
+   * - R7
+     - A counter clocked by clk and sampling div_out counts an alias.
+     - moderate
+     - Count in the div_out domain, window through synchronizers from clk, read after the window closes, asynchronous reset in both domains.
+     - counter_bench (random clock ratios, 63 windows) and counter_reset, both met. The flow rows (flow_setup, flow_hold, flow_routing) are not built yet.
+   * - C1
+     - No row is taken with the extracted core. If extraction slows the cell by 20 %, ss at code 31 leaves the pulse near 3.6 GHz with no code left, while every row passes on the schematic.
+     - serious
+     - Not built yet: the core layout comes with the next stage of work. The rule stands in signoff/pending: the drawn dl_core gets a configuration of kind analog, and tx, trim and ring run on its extracted netlist, with K measured there. The first cut leaves less margin than the case assumed (D at ss code 31 is 105.7 ps, against 110 ps needed).
+     - pending: hutch_pulse_core (kind analog), the core layout.
+   * - C2
+     - Slow transistors at 85 C and 1.62 V are never simulated, though the balun's gm falls hot with a fixed tail current.
+     - serious
+     - The project configuration holds rows at ss, 85 C and 1.62 V with high res and cap, at the held code: function, centre frequency, amplitude, ratio and bandwidth ratio (the rows named ``*_ss_hot``).
+     - tx at ss with 85 C and 1.62 V. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic), code 31 held from the ss search: symbol_errors 0, amplitude 96.5 mV at N = 1 and 82.6 mV at N = 8 (met), ratio 2.16 (met), bandwidth ratio 0.278 (met), f_c 2.40 GHz (missed, listed in signoff/pending with the window-tracking fault). The amplitude fell from 115.7 mV at ss, -40 C, to 96.5 mV at N = 1, so the case held.
+   * - C3
+     - Counting both edges behind one synchronizer gives only even counts, so the resolution is one period in 60 (1.7 %), not 0.8 %.
+     - moderate
+     - The window is brought in separately on the rising and the falling edges of div_out, each half counts on its own edge, and the read adds them.
+     - counter_bench checks every total within two counts of the ideal and fails if no odd total appears; ``bash benches/counter.sh`` (Icarus): 0 failures over 63 windows, 36 odd totals, and 0 unknown outputs after reset; the planted counter_window_off_by_one fault is caught by counter_bench.
+   * - C4
+     - Ring start passes on a single edge from a ring that does not oscillate, because enabling the prescaler tap buffer alone toggles the first flip-flop.
+     - serious
+     - The ring measurement reports a start time only if eight further div_out edges follow at a half period that stays within 15 % and a frequency that the counter can read (240 MHz to 1 GHz of ring); otherwise the bench fails. Tested on synthetic records (tests/test_ring_start.py).
+     - ring_start at codes 0 and 31 at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met at codes 0 and 31 at tt, ss and ff (1.29 to 6.44 ns), each start followed by eight steady edges.
+   * - C5
+     - The burst length at which amplitude and ratio are judged is not defined; at N = 8 the inner edges are twice the N = 1 step.
+     - moderate
+     - tx prints amp_high_mv and amp_ratio once for N = 1 and once for N = 8, and every printed value is judged, so the lower amplitude and the ratio nearer a limit decide each row.
+     - amplitude_high, amplitude_ratio at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): the lower of the two amplitudes decides amplitude_high. At tt N = 1 gives 98.4 mV and N = 8 169.7 mV; at ss with 85 C and 1.62 V N = 8 gives the lower value, 82.6 mV against 96.5 mV at N = 1, so the high level compresses at N = 8 there, as the case foresaw. Ratios 1.73 to 2.09 over tt, ss and ff.

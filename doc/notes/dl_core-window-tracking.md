@@ -1,0 +1,25 @@
+# Window 1 does not track the cell delay over codes and corners
+
+The trim compares the ring count with a fixed target, so it assumes that f_c of the N = 1 pulse is a fixed multiple K of the ring frequency. The N = 1 lobe is window 1 (b0 rising to b1 falling), and in the first-cut core window 1 does not follow the mean cell delay D (doc/notes/dl_core-tap-windows.md): at tt it grows from 101 ps at code 0 to 124 ps at code 31 while D falls from 138 ps to 91 ps, and at each corner's 110 ps code window 1 / D is 1.00 at tt, 1.27 at ss and 0.87 at ff (dl_core_sweep, 25 C, 1.8 V, schematic). The whole macro shows it as an f_c that falls while the code rises (tt, 27 C: 3.94 GHz at code 15, 3.75 GHz at code 31), and the trim picks a code whose f_c is off at ss and ff.
+
+## Cause
+
+The pseudo-nMOS stage of each cell rises on a slow ramp set by the vbp load current and falls through an unstarved pull-down. The tap buffers therefore detect rising and falling taps with different latencies, and the difference depends on the code and on the corner.
+
+## Attempts
+
+1. A tap buffer that copies the next cell's stages (recorded in doc/notes/dl_core-tap-windows.md): windows within 5 % at tt over codes 6 to 18, 14 % at ss, but D at ss code 31 rose to 120 ps and the device count to 192. Not adopted.
+2. A starved pull-down in the pseudo-nMOS stage (an nMOS on vbn in series with the pull-down), with the T0 driver and the first stage rebalanced and the tap buffers resized for their real load of about 30 fF. About 30 size sets were simulated on development copies of the core (dl_core_sweep at codes 0, 16 and 31, tt, 25 C, 1.8 V, schematic; the copies are not in the project). The largest departure of a window from D and the delay at code 31 came out as:
+
+| Set | Largest window departure, codes 0 / 16 / 31 | D at code 31 (ps) |
+|---|---|---|
+| t2 | 4.2 / 3.1 / 3.8 % | 144.6 |
+| z2 | 5.4 / 3.6 / 4.6 % | 117.6 |
+| lv2 | 13.3 / 5.7 / 7.6 % | 98.4 |
+| m2 | 3.5 / 10.0 / 18.8 % | 96.8 |
+
+   Starving the pull-down adds its own unstarved delay, so every set that kept the windows within 5 % of D could not reach 110 ps at tt, and every set fast enough at tt lost the balance at code 31. The two sets run at ss (25 C) departed by 15 to 27 %. No set met both, and the core stays at the first cut.
+
+## What is left
+
+The trim_accuracy rows at ss and ff stay open in signoff/pending with their measured f_c. The next step is to take window 1 out of the pseudo-nMOS asymmetry altogether: either tap both edges from the same kind of stage output (a tap only on the falling output of each cell, with the unit decode changed to match), or a fully complementary starved cell, with the unstarved delay brought down by a shorter pull-down stack.
