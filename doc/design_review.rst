@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A T0 driver of the taps' kind inverts, so the test loop holds 10 inversions and latches, and T0 rises on the falling clock edge.
      - serious
      - T0 driver from the cell's last two stages, non-inverting; 27 inversions around the loop; the ring bench starts in normal mode and raises test after t = 0.
-     - ring_start at codes 0 and 31 at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met, 1.65 and 2.13 ns at tt, 4.83 and 6.44 ns at ss, 1.29 and 1.68 ns at ff, each followed by eight steady div_out edges. The planted fault ring_gate_wrong_polarity (the ring gate on the wrong test polarity) makes the ring bench fail at tt: div_out never moves after test rises.
+     - ring_start at codes 0 and 31 at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met, 1.65 and 2.13 ns at tt, 4.83 and 6.44 ns at ss, 1.29 and 1.68 ns at ff, each followed by eight steady div_out edges. The planted fault ring_gate_wrong_polarity (the ring gate on the wrong test polarity) leaves div_out still after test rises: ``signoff sim signoff/hutch_pulse.toml ring --corner tt`` on the patched copy printed 121.3 ns, the lower bound, and missed the row (doc/notes/ring-start-no-ring.md).
    * - R4
      - With I_s = I_u (30 + code) the DAC scales only the starved part of D, so code 31 at ss gives about 109 ps and leaves one code for mismatch.
      - serious
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - C4
      - Ring start passes on a single edge from a ring that does not oscillate, because enabling the prescaler tap buffer alone toggles the first flip-flop.
      - serious
-     - The ring measurement reports a start time only if eight further div_out edges follow at a half period that stays within 15 % and a frequency that the counter can read (240 MHz to 1 GHz of ring); otherwise the bench fails. Tested on synthetic records (tests/test_ring_start.py).
+     - The start is the first div_out edge after test that eight further edges follow at a half period within 15 % of their median and at a ring frequency that the counter can read (240 MHz to 1 GHz). Where no edge qualifies, the bench prints the latest start that the record could have shown (121 ns for the 198 ns recorded after test), a lower bound that fails the 100 ns row; an unusable record makes the bench exit non-zero. Tested on synthetic records (tests/test_ring_start.py).
      - ring_start at codes 0 and 31 at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): met at codes 0 and 31 at tt, ss and ff (1.29 to 6.44 ns), each start followed by eight steady edges.
    * - C5
      - The burst length at which amplitude and ratio are judged is not defined; at N = 8 the inner edges are twice the N = 1 step.
