@@ -36,7 +36,7 @@ Schematic figures at tt, 27 C and 1.8 V with the trimmed code, from `signoff run
 | Ring frequency, code 0 to 31 (25 C) | 383 to 571 MHz | | make record RECORD=codes |
 | K = f_c / f_ring, codes 11, 15, 19 (25 C) | 8.57, 7.88, 7.45 (mean 7.97) | | make calibrate |
 
-"signoff run" is `signoff run signoff/hutch_pulse.toml` of 23 December 2026 at tt, 27 C, 1.8 V unless a temperature is given; the records ran at 25 C and 1.8 V. At ss and ff the same run missed centre frequency (2.60 GHz at ss, 4.90 GHz at ff), trim accuracy (3.22 and 4.53 GHz) and, at ff, amplitude (55.4 mV); these stand in signoff/pending with their causes. The verdict of signoff on this design is not SIGNOFF PASS: the rows in signoff/pending are open.
+"signoff run" is `signoff run signoff/hutch_pulse.toml` of 23 December 2026 at tt, 27 C, 1.8 V unless a temperature is given; the records ran at 25 C and 1.8 V. At ss and ff the same run missed centre frequency (2.60 GHz at ss, 4.90 GHz at ff), trim accuracy (3.22 and 4.53 GHz) and, at ff, amplitude (55.4 mV); these stand in signoff/pending with their causes. The CI run in the table below ended SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off.
 
 ![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
 
@@ -71,7 +71,7 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 |---|---|---|
 | one trim search: five runs of the search deck, tt, 25 C, 1.8 V (getrusage of its ngspice runs, other runs beside it) | 12.3 min | 581 s |
 | `signoff run signoff/hutch_pulse.toml` of 23 December 2026, before the ring-gate fault was added | 27.2 min | 172.5 min |
-| the whole CI (.ci/run on a clean clone) | not recorded yet | not recorded yet |
+| the whole CI: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" (pytest, then signoff run) | 25.9 min | 174.3 min |
 
 ## Tools
 
