@@ -85,7 +85,8 @@ module hp_counter #(
 
   // READ AFTER THE WINDOW
   // Both halves are static by the time tick reaches TOTAL, because DRAIN clk
-  // cycles span several periods of the slowest div_out (75 MHz), so they are
+  // cycles (50 ns) span three periods of the slowest div_out that the counter
+  // reads (60 MHz, from a 240 MHz ring), so they are
   // sampled here without a handshake.
   always_ff @(posedge clk or posedge clk_rst) begin
     if (clk_rst) begin
