@@ -49,9 +49,13 @@ calibrate: setup counter
 	$(PYTHON) -m hutch_pulse.calibrate
 
 # RECORDED RUNS
-# RECORD is codes, over-n, passives or stages; CODES="a b ..." narrows the code sweep
+# RECORD is codes, over-n, passives, stages or crossings; CODES="a b ..." narrows the code sweep
 record: setup counter
+ifeq ($(RECORD),crossings)
+	$(PYTHON) -m hutch_pulse.crossings
+else
 	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES))
+endif
 
 # PLOTS
 # doc/pulses.png is generated here and committed

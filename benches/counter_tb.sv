@@ -3,7 +3,7 @@
 
 module counter_tb;
 
-  localparam int WINDOW = 48;
+  localparam int WINDOW = 24;
   localparam int CLK_PS = 10000;
   localparam int TRIALS = 60;
 

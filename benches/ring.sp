@@ -40,7 +40,9 @@ xdiv ring_out div_out vdd 0 prescaler
 cw_ck_line ck_line 0 8f
 
 .save v(test) v(div_out)
-.tran 10p 220n 0 5p
+* A 20 ps step moves the start by 20 ps and the ring by 1.3 % against 5 ps at tt,
+* at half the CPU time; the row is a start time against 100 ns.
+.tran 10p 220n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,19 +3,20 @@
 from .spice import COUNTER_LIBRARY, ROOT, SimulationError
 
 CLOCK_PERIOD = 10e-9        # 100 MHz PRF
-WINDOW_CYCLES = 48          # counter gate, clk cycles
-COUNTER_START = 2           # clk cycles from reset release to the gate
-COUNTER_DRAIN = 5           # clk cycles from the gate closing to the read
-RESET_RELEASE = 10e-9       # ring started and settled by then
+WINDOW_CYCLES = 24          # counter gate, clk cycles (as in rtl/hp_counter.sv)
+COUNTER_START = 1           # clk cycles from reset release to the gate
+COUNTER_DRAIN = 4           # clk cycles from the gate closing to the read
+RESET_RELEASE = 2e-9        # the gate opens 3 clk cycles later, long after the ring starts
 TEST_RISE = 1e-9            # test raised after the operating point, in normal mode
 EDGE = 50e-12               # clock and data edges
 SOURCE_OHMS = 50
 PAD_FARADS = 300e-15        # pad and ESD capacitance at txp and txn
 LOAD_OHMS = 50
 MAX_STEP = 5e-12            # whole macro
-# The ring reads 0.5 % slow at 10 ps against 2 ps (0.1 % at 5 ps, tt, code 15).
-# K is measured on the same deck, so the search takes the cheaper step.
-SEARCH_STEP = 10e-12
+# The ring reads 1.5 % slow at 20 ps against 2 ps at tt, 1.3 % at ss and 1.9 % at
+# ff (code 15, 25 C, 1.8 V). K is measured on the same deck, so only the 0.4 %
+# between corners is left, and the step costs 0.78 of the CPU time at 10 ps.
+SEARCH_STEP = 20e-12
 
 
 def _bits(code):
@@ -34,8 +35,8 @@ def _codes(code, vdd):
 
 def count_time():
     """Transient length of one search step."""
-    # two cycles of reset synchronizer, one to register the reading
-    cycles = 2 + COUNTER_START + WINDOW_CYCLES + COUNTER_DRAIN + 2
+    # two clk edges of reset synchronizer, then one edge per tick up to the read
+    cycles = 3 + COUNTER_START + WINDOW_CYCLES + COUNTER_DRAIN
     return RESET_RELEASE + cycles * CLOCK_PERIOD
 
 
@@ -77,6 +78,9 @@ acount [drst dclk ddiv] [done {bit}] null counter
 * which triples the time points of the ring. The bridges and the counter hold
 * no integration state, so the normal trtol of 7 is restored.
 .option xtrtol=7
+* Looser absolute tolerances cut the Newton iterations and move the ring by
+* 0.03 % at tt, ss and ff (code 15, 25 C, 1.8 V).
+.option vntol=1e-3 abstol=1e-9
 
 .save v(div_out)
 .tran 10p {stop:g} 0 {SEARCH_STEP:g}
@@ -133,6 +137,9 @@ cpadp txp 0 {PAD_FARADS:g}
 rloadp txp 0 {LOAD_OHMS}
 cpadn txn 0 {PAD_FARADS:g}
 rloadn txn 0 {LOAD_OHMS}
+
+* f_c moves by 0.04 % and the amplitudes by 0.01 mV against the default tolerances (tt)
+.option vntol=1e-4 abstol=1e-10
 
 .save v(txp) v(txn) i(vdd)
 .tran 1p {stop:g} 0 {MAX_STEP:g}

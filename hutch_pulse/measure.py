@@ -7,6 +7,11 @@ class MeasurementError(ValueError):
     """A waveform that cannot be measured."""
 
 
+# The smallest high burst must reach this multiple of the largest low one
+# before two PAM levels are told apart.
+SEPARATION = 1.2
+
+
 # WAVEFORM CHECKS
 
 def _checked(time, value):
@@ -112,11 +117,14 @@ def peak_to_peak(time, value, start, stop):
     return float(v.max() - v.min())
 
 
-def decode(amplitudes, floor):
+def decode(amplitudes, floor, separation=SEPARATION):
     """Two-level PAM decision on burst amplitudes.
 
     A burst below floor is missing and decodes as None. The rest are split at
-    the midpoint between the largest and the smallest of them.
+    the midpoint between the largest and the smallest of them. The two levels
+    must stand apart: unless the smallest high burst is at least separation
+    times the largest low one, no level can be told and every burst decodes
+    as None.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     if amplitudes.ndim != 1 or amplitudes.size == 0:
@@ -125,6 +133,10 @@ def decode(amplitudes, floor):
     if not np.any(present):
         return [None] * amplitudes.size
     threshold = 0.5 * (amplitudes[present].max() + amplitudes[present].min())
+    high = amplitudes[present & (amplitudes > threshold)]
+    low = amplitudes[present & (amplitudes <= threshold)]
+    if high.size == 0 or low.size == 0 or high.min() < separation * low.max():
+        return [None] * amplitudes.size
     return [None if not p else int(a > threshold) for a, p in zip(amplitudes, present)]
 
 

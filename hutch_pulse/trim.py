@@ -24,21 +24,25 @@ def centre_frequency(setup, code, temp=TEMP, vdd=VDD):
     return measure.peak_frequency(frequency, energy) / 1e9
 
 
-def bench(setup):
+def bench(setup, neighbours=True):
+    """The search, then f_c at the picked code and, unless told not to, at its neighbours."""
     code, counts = search.search(setup, temp=TEMP, vdd=VDD)
     print(f"code = {code}")
     print("search counts: " + ", ".join(f"{c}:{n}" for c, n in sorted(counts.items())))
     print(f"target_count = {search.target_count():.2f}")
 
-    codes = [c for c in (code - 1, code, code + 1) if 0 <= c < 2 ** search.BITS]
+    codes = [c for c in (code - 1, code, code + 1) if 0 <= c < 2 ** search.BITS] if neighbours else [code]
     frequencies = {c: centre_frequency(setup, c) for c in codes}
     centre = frequencies[code]
-    steps = [abs(frequencies[c] - centre) / centre * 100 for c in codes if c != code]
 
     for c in codes:
         print(f"fc_code{c:02d}_ghz = {frequencies[c]:.4f}")
     print(f"fc_trimmed_ghz = {centre:.4f}")
-    print(f"step_pct = {max(steps):.3f}")
+    if neighbours:
+        steps = [abs(frequencies[c] - centre) / centre * 100 for c in codes if c != code]
+        print(f"step_pct = {max(steps):.3f}")
+    else:
+        print("step: not taken in a mismatch sample, which judges fc_trimmed_ghz alone")
     return code, frequencies
 
 
@@ -49,7 +53,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if "SIGNOFF_HEADER" in os.environ:
-            bench(Setup.from_signoff())
+            # a mismatch sample carries a seed, the nominal run an empty one
+            bench(Setup.from_signoff(), neighbours=not os.environ.get("SIGNOFF_SEED"))
         else:
             if args.corner is None:
                 raise SimulationError("give --corner outside signoff")

@@ -1,9 +1,9 @@
 // Ring-frequency counter for the trim search, counting both edges of div_out over a window of clk cycles.
 
 module hp_counter #(
-  parameter int WINDOW = 48,  // clk cycles the gate stays open
-  parameter int START  = 2,   // clk cycles from reset release to the gate opening
-  parameter int DRAIN  = 5,   // clk cycles from the gate closing to the read
+  parameter int WINDOW = 24,  // clk cycles the gate stays open
+  parameter int START  = 1,   // clk cycles from reset release to the gate opening
+  parameter int DRAIN  = 4,   // clk cycles from the gate closing to the read
   parameter int WIDTH  = 8    // bits of each half count
 ) (
   input  logic             clk,
@@ -84,10 +84,10 @@ module hp_counter #(
   end
 
   // READ AFTER THE WINDOW
-  // Both halves are static by the time tick reaches TOTAL, because DRAIN clk
-  // cycles (50 ns) span three periods of the slowest div_out that the counter
-  // reads (60 MHz, from a 240 MHz ring), so they are
-  // sampled here without a handshake.
+  // Each half takes its last count on the second edge of its kind after the
+  // gate falls. DRAIN clk cycles (40 ns) span 2.4 periods of the slowest
+  // div_out that the counter reads (60 MHz, from a 240 MHz ring), so both
+  // halves are static by the read and are sampled without a handshake.
   always_ff @(posedge clk or posedge clk_rst) begin
     if (clk_rst) begin
       count <= '0;

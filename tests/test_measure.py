@@ -147,7 +147,20 @@ def test_missing_and_spurious_bursts_count():
 
 
 def test_one_level_only_is_wrong():
-    assert measure.symbol_errors([1, 0, 1, 0], [0.1, 0.1, 0.1, 0.1], [0, 0, 0, 0], 0.01) == 2
+    assert measure.symbol_errors([1, 0, 1, 0], [0.1, 0.1, 0.1, 0.1], [0, 0, 0, 0], 0.01) == 4
+
+
+def test_nearly_equal_levels_are_all_wrong():
+    # a transmitter with no PAM whose bursts differ by noise alone
+    assert measure.decode([0.09841, 0.09838, 0.09841, 0.09838], 0.01) == [None] * 4
+    assert measure.symbol_errors([1, 0, 1, 0], [0.09841, 0.09838, 0.09841, 0.09838], [0] * 4, 0.01) == 4
+
+
+def test_separation_decides_in_both_orders():
+    assert measure.decode([0.119, 0.1, 0.119, 0.1], 0.01) == [None] * 4
+    assert measure.decode([0.121, 0.1, 0.121, 0.1], 0.01) == [1, 0, 1, 0]
+    assert measure.decode([0.1, 0.121, 0.1, 0.121], 0.01) == [0, 1, 0, 1]
+    assert measure.decode([0.1, 0.119, 0.1, 0.119], 0.01) == [None] * 4
 
 
 def test_inverted_burst_is_an_error():

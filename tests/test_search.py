@@ -29,10 +29,10 @@ def test_bits_are_tried_msb_first():
 
 
 def test_target_count_and_ring_frequency():
-    # K = 8: 4.0 GHz needs a 500 MHz ring, 125 MHz at div_out, 120 edges in 480 ns
-    assert search.target_count(k=8) == pytest.approx(120.0)
-    assert search.ring_frequency(120) == pytest.approx(500e6)
-    assert search.target_count(k=16) == pytest.approx(60.0)
+    # K = 8: 4.0 GHz needs a 500 MHz ring, 125 MHz at div_out, 60 edges in 240 ns
+    assert search.target_count(k=8) == pytest.approx(60.0)
+    assert search.ring_frequency(60) == pytest.approx(500e6)
+    assert search.target_count(k=16) == pytest.approx(30.0)
 
 
 def test_target_without_k_fails():

@@ -34,3 +34,24 @@ With xtrtol restored, the 5 ps maximum step became the limit. The ring frequency
 | none (1 ns) | 492.6 MHz | 109 s |
 
 The search deck takes 10 ps. It reads the ring 0.5 % slow, and K is measured on the same deck, so only the change of that error between corners is left; it was not measured at ss or ff. CPU figures were taken with the machine loaded by other runs.
+
+## Second round: a third of the CPU time
+
+A clean-clone CI run of the same commit took 561 CPU-minutes on another machine of this kind, so the search step had to shrink again. Each saving was measured on this machine against today's deck at code 15 (tt, 25 C, 1.8 V, schematic, first-cut core, one thread, `getrusage` of the ngspice run):
+
+| Change | Ring, code 15 | CPU |
+|---|---|---|
+| maximum step 2 ps, 200 ns | 506.3 MHz (tt), 440.5 (ss), 578.2 (ff) | 135 s |
+| maximum step 10 ps, 200 ns | 503.6 MHz (tt) | 39.3 s |
+| maximum step 20 ps, 200 ns | 498.6 (tt), 434.6 (ss), 567.2 (ff) | 30.8 s |
+| 20 ps with reltol 2e-3 | 493.9 (tt), 434.7 (ss), 561.2 (ff) | 25.6 s |
+| 20 ps with method gear | 497.8 (tt) | 53.9 s |
+| 20 ps, no XSPICE element at all | | 0.94 of the same deck with them |
+| 20 ps with vntol 1e-3 and abstol 1e-9 | 498.5 (tt), 434.4 (ss), 567.1 (ff) | 0.67 of 20 ps alone, run side by side |
+
+- The 20 ps step reads the ring 1.5 % slow at tt, 1.3 % at ss and 1.9 % at ff against 2 ps. K is measured on the same deck, so 0.4 % is left between corners. We took it.
+- reltol 2e-3 moved the ring by a different amount at each corner (1.6 % between ss and ff), so we left reltol alone. Gear was slower.
+- vntol and abstol moved the ring by 0.03 % or less at every corner, so the search deck sets them.
+- The counter window went from 48 to 24 clk cycles (about 60 counts at the 4 GHz code, so one count is 1.7 %), the gate opens one cycle after the reset synchronizer instead of two, the drain went from 5 to 4 cycles (2.4 periods of the slowest div_out, 60 MHz), and reset releases at 2 ns. A step is 322 ns of transient instead of 600 ns.
+
+The old deck and the new one, started together on this machine (code 15, tt, 25 C, 1.8 V, first-cut core): 159.5 s and 59.9 s of CPU, counts 121 and 60. The new step costs 0.38 of the old. The whole-macro records keep their 5 ps step, because 10 ps moved f_c by 0.8 % (3.998 to 3.967 GHz, tt, code 14), and take vntol 1e-4 and abstol 1e-10, which moved f_c by 0.04 %. The ring bench takes 20 ps (start 2.146 ns against 2.126 ns at 5 ps, 75 s of CPU against 153 s at tt).
