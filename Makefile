@@ -49,10 +49,13 @@ calibrate: setup counter
 	$(PYTHON) -m hutch_pulse.calibrate
 
 # RECORDED RUNS
-# RECORD is codes, over-n, passives, stages or crossings; CODES="a b ..." narrows the code sweep
+# RECORD is codes, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the
+# code sweep, and mismatch takes CODE= and SEED=
 record: setup counter
 ifeq ($(RECORD),crossings)
 	$(PYTHON) -m hutch_pulse.crossings
+else ifeq ($(RECORD),mismatch)
+	$(PYTHON) -m hutch_pulse.mismatch --code $(CODE) $(if $(SEED),--seed $(SEED))
 else
 	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES))
 endif
