@@ -100,6 +100,8 @@ def bench(setup, temp, vdd, cases, show_spectrum=False):
         if show_spectrum:
             print_spectrum(*figures["spectrum"])
     if 1 in results and 8 in results:
+        print(f"* centres: N = 1 {results[1]['fc_ghz']:.3f} GHz, N = 8 {results[8]['fc_ghz']:.3f} GHz")
+        print(f"fc_n8_shift_pct = {(results[8]['fc_ghz'] / results[1]['fc_ghz'] - 1) * 100:.2f}")
         print(f"bw_ratio = {results[8]['bw_ghz'] / results[1]['bw_ghz']:.3f}")
         print(f"power_mw = {results[8]['power_mw']:.3f}")
     else:
