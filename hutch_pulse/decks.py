@@ -13,9 +13,8 @@ SOURCE_OHMS = 50
 PAD_FARADS = 300e-15        # pad and ESD capacitance at txp and txn
 LOAD_OHMS = 50
 MAX_STEP = 5e-12            # whole macro
-# The ring reads 1.5 % slow at 20 ps against 2 ps at tt, 1.3 % at ss and 1.9 % at
-# ff (code 15, 25 C, 1.8 V). K is measured on the same deck, so only the 0.4 %
-# between corners is left, and the step costs 0.78 of the CPU time at 10 ps.
+# 20 ps costs 0.78 of the CPU time of 10 ps; the search deck's tolerances and
+# their error against 2 ps are given beside its options.
 SEARCH_STEP = 20e-12
 
 
@@ -78,9 +77,10 @@ acount [drst dclk ddiv] [done {bit}] null counter
 * which triples the time points of the ring. The bridges and the counter hold
 * no integration state, so the normal trtol of 7 is restored.
 .option xtrtol=7
-* Looser absolute tolerances cut the Newton iterations and move the ring by
-* 0.03 % at tt, ss and ff (code 15, 25 C, 1.8 V).
-.option vntol=1e-3 abstol=1e-9
+* Looser absolute tolerances cut the Newton iterations and the time points.
+* Against 2 ps steps the ring reads 1.97 % slow at tt, 1.75 % at ss and 2.61 %
+* at ff (code 15, 25 C, 1.8 V); K is taken on this deck at tt.
+.option vntol=1e-3 abstol=1e-9 chgtol=4e-14
 
 .save v(div_out)
 .tran 10p {stop:g} 0 {SEARCH_STEP:g}

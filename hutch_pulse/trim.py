@@ -10,7 +10,7 @@ from .spice import ROOT, Setup, SimulationError, corner
 
 TEMP = 25
 VDD = 1.8
-PULSE_DATA = [1, 1]          # two high one-monocycle bursts after the warm-up
+PULSE_DATA = [1]             # one high one-monocycle burst after the warm-up burst
 
 
 def centre_frequency(setup, code, temp=TEMP, vdd=VDD):

@@ -48,10 +48,13 @@ A clean-clone CI run of the same commit took 561 CPU-minutes on another machine 
 | 20 ps with method gear | 497.8 (tt) | 53.9 s |
 | 20 ps, no XSPICE element at all | | 0.94 of the same deck with them |
 | 20 ps with vntol 1e-3 and abstol 1e-9 | 498.5 (tt), 434.4 (ss), 567.1 (ff) | 0.67 of 20 ps alone, run side by side |
+| the same with chgtol 1e-13 | 494.5 (tt), 433.3 (ss), 560.1 (ff) | 0.67 of the line above |
+| the same with chgtol 4e-14 | 496.3 (tt), 432.8 (ss), 563.1 (ff) | 0.80 of the line above |
 
 - The 20 ps step reads the ring 1.5 % slow at tt, 1.3 % at ss and 1.9 % at ff against 2 ps. K is measured on the same deck, so 0.4 % is left between corners. We took it.
 - reltol 2e-3 moved the ring by a different amount at each corner (1.6 % between ss and ff), so we left reltol alone. Gear was slower.
 - vntol and abstol moved the ring by 0.03 % or less at every corner, so the search deck sets them.
+- chgtol 1e-13 left 0.7 % at ss and -0.8 % at ff against tt after the K transfer, twice the error of the default. chgtol 4e-14 leaves +0.2 % at ss and -0.65 % at ff (against 2 ps: 1.97 % slow at tt, 1.75 % at ss, 2.61 % at ff) for 0.80 of the CPU time, and the search deck takes it.
 - The counter window went from 48 to 24 clk cycles (about 60 counts at the 4 GHz code, so one count is 1.7 %), the gate opens one cycle after the reset synchronizer instead of two, the drain went from 5 to 4 cycles (2.4 periods of the slowest div_out, 60 MHz), and reset releases at 2 ns. A step is 322 ns of transient instead of 600 ns.
 
-The old deck and the new one, started together on this machine (code 15, tt, 25 C, 1.8 V, first-cut core): 159.5 s and 59.9 s of CPU, counts 121 and 60. The new step costs 0.38 of the old. The whole-macro records keep their 5 ps step, because 10 ps moved f_c by 0.8 % (3.998 to 3.967 GHz, tt, code 14), and take vntol 1e-4 and abstol 1e-10, which moved f_c by 0.04 %. The ring bench takes 20 ps (start 2.146 ns against 2.126 ns at 5 ps, 75 s of CPU against 153 s at tt).
+The old deck and the new one, started together on this machine (code 15, tt, 25 C, 1.8 V, first-cut core): 136.3 s and 41.3 s of CPU, counts 121 and 60, so the new step costs 0.30 of the old. The whole-macro records keep their 5 ps step, because 10 ps moved f_c by 0.8 % (3.998 to 3.967 GHz, tt, code 14), and take vntol 1e-4 and abstol 1e-10, which moved f_c by 0.04 %. The ring bench takes 20 ps (start 2.146 ns against 2.126 ns at 5 ps, 75 s of CPU against 153 s at tt). The trim bench's pulse check now sends one high burst after the warm-up instead of two: f_c at code 14 (tt, 25 C, 1.8 V) is 3.9894 GHz against 3.9888 GHz, for 24.3 s of CPU against 39.2 s, run side by side. In a mismatch sample the trim bench checks the picked code alone, since that run judges trim.fc_trimmed_ghz only.
