@@ -1,10 +1,8 @@
-"""Measures K = f_c / f_ring on the typical corner at 25 C and 1.8 V."""
+"""Measures K = f_c / f_ring over the code on the typical corner at 25 C and 1.8 V."""
 
 import argparse
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from . import decks, measure, search, trim
 from .ring_start import crossings
@@ -27,19 +25,19 @@ def ring_frequency(setup, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", type=int, nargs="+", default=[11, 15, 19])
+    parser.add_argument("--codes", type=int, nargs="+", default=[0, 4, 8, 12, 16, 20, 24, 28, 31])
     parser.add_argument("--folder", default=str(ROOT / "build" / "calibrate"))
     args = parser.parse_args(argv)
     try:
         setup = Setup.standalone("tt", trim.TEMP, trim.VDD, Path(args.folder))
-        ratios = []
+        table = []
         print("code  count  f_ring_mhz  fc_ghz  K")
         for code in args.codes:
             ring, count = ring_frequency(setup, code)
             fc = trim.centre_frequency(setup, code)
-            ratios.append(fc * 1e9 / ring)
-            print(f"{code:4d} {count:6d} {ring / 1e6:11.2f} {fc:7.4f} {ratios[-1]:.4f}")
-        print(f"K = {np.mean(ratios):.4f} (spread {np.ptp(ratios) / np.mean(ratios):.2%}), schematic, tt, 25 C, 1.8 V")
+            table.append((code, round(fc * 1e9 / ring, 3)))
+            print(f"{code:4d} {count:6d} {ring / 1e6:11.2f} {fc:7.4f} {table[-1][1]:.3f}", flush=True)
+        print(f"K_TABLE = {tuple(table)}  # schematic, tt, 25 C, 1.8 V")
     except (SimulationError, measure.MeasurementError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 """The production trim: a five-step search on the test-mode ring count."""
 
+import numpy as np
+
 from . import decks
 from .spice import SimulationError, run, read_events
 
@@ -7,20 +9,27 @@ BITS = 5
 PRESCALE = 4                 # ring_out to div_out
 TARGET_GHZ = 4.0
 
-# K = f_c / f_ring at the typical corner, measured on the search deck and the
-# whole macro at the same codes: make calibrate (schematic, tt, 25 C, 1.8 V,
-# codes 11, 15 and 19) gave 8.574, 7.878 and 7.451, mean 7.9675. The spread
-# of 14 % is the window-tracking fault of doc/notes/dl_core-window-tracking.md.
-K = 7.9675
+# K = f_c / f_ring over the code at the typical corner, measured on the search
+# deck and the whole macro at the same codes by make calibrate (schematic, tt,
+# 25 C, 1.8 V). K is taken against the code, not the count: window 1 grows with
+# the starving current while the ring speeds up, so f_c falls as the code rises,
+# and at a given code K moves by a few percent between corners where at a given
+# count it moves by a fifth (doc/notes/trim-k-over-code.md).
+K_TABLE = ((0, 11.79), (4, 10.30), (8, 9.60), (12, 8.39), (16, 7.90), (20, 7.42), (24, 7.20), (28, 6.89), (31, 6.71))
 
 
-def target_count(k=None, target_ghz=TARGET_GHZ):
-    """Both-edge div_out count over the window at which f_c meets the target."""
-    k = K if k is None else k
-    if not k or k <= 0:
+def k_at(code, table=None):
+    """K at a code, linear between the calibrated codes and held beyond them."""
+    table = K_TABLE if table is None else table
+    if not table or any(k <= 0 for _, k in table):
         raise SimulationError("K is not set: run make calibrate")
-    ring = target_ghz * 1e9 / k
-    return 2 * ring / PRESCALE * decks.WINDOW_CYCLES * decks.CLOCK_PERIOD
+    codes, values = zip(*sorted(table))
+    return float(np.interp(code, codes, values))
+
+
+def predicted_frequency(count, code, table=None):
+    """f_c that a count at a code stands for, Hz."""
+    return k_at(code, table) * ring_frequency(count)
 
 
 def ring_frequency(count):
@@ -69,7 +78,17 @@ def count(setup, code, temp=25, vdd=1.8, record=None):
     return value
 
 
-def search(setup, k=None, temp=25, vdd=1.8):
-    """The production search at 25 C and 1.8 V; returns the code and the counts."""
-    target = target_count(k)
-    return successive_approximation(lambda code: count(setup, code, temp, vdd), target)
+def search(setup, table=None, temp=25, vdd=1.8):
+    """The production search at 25 C and 1.8 V; returns the code and the counts.
+
+    f_c falls as the code rises, so the search runs on the predicted lobe
+    period 1 / f_c, which rises with the code, against that of the target.
+    """
+    counts = {}
+
+    def period(code):
+        counts[code] = count(setup, code, temp, vdd)
+        return 1 / predicted_frequency(counts[code], code, table)
+
+    code, _ = successive_approximation(period, 1 / (TARGET_GHZ * 1e9))
+    return code, counts

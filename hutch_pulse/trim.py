@@ -29,7 +29,8 @@ def bench(setup, neighbours=True):
     code, counts = search.search(setup, temp=TEMP, vdd=VDD)
     print(f"code = {code}")
     print("search counts: " + ", ".join(f"{c}:{n}" for c, n in sorted(counts.items())))
-    print(f"target_count = {search.target_count():.2f}")
+    print("predicted f_c, GHz: " + ", ".join(f"{c}:{search.predicted_frequency(n, c) / 1e9:.3f}"
+                                           for c, n in sorted(counts.items())))
 
     codes = [c for c in (code - 1, code, code + 1) if 0 <= c < 2 ** search.BITS] if neighbours else [code]
     frequencies = {c: centre_frequency(setup, c) for c in codes}

@@ -28,13 +28,39 @@ def test_bits_are_tried_msb_first():
     assert tried == [16, 8, 12, 14, 13]
 
 
-def test_target_count_and_ring_frequency():
-    # K = 8: 4.0 GHz needs a 500 MHz ring, 125 MHz at div_out, 60 edges in 240 ns
-    assert search.target_count(k=8) == pytest.approx(60.0)
+def test_ring_frequency():
+    # 500 MHz ring, 125 MHz at div_out, both edges: 60 in 240 ns
     assert search.ring_frequency(60) == pytest.approx(500e6)
-    assert search.target_count(k=16) == pytest.approx(30.0)
+    assert search.ring_frequency(30) == pytest.approx(250e6)
 
 
-def test_target_without_k_fails():
+def test_k_between_and_beyond_the_calibrated_codes():
+    table = ((0, 12.0), (10, 8.0), (31, 6.0))
+    assert search.k_at(0, table) == pytest.approx(12.0)
+    assert search.k_at(5, table) == pytest.approx(10.0)
+    assert search.k_at(20.5, table) == pytest.approx(7.0)
+    assert search.k_at(31, table) == pytest.approx(6.0)
+    # unordered tables give the same answer
+    assert search.k_at(5, table[::-1]) == pytest.approx(10.0)
+
+
+def test_predicted_frequency():
+    # K = 8 at code 10: a 500 MHz ring stands for 4.0 GHz
+    assert search.predicted_frequency(60, 10, ((0, 12.0), (10, 8.0))) == pytest.approx(4.0e9)
+
+
+def test_falling_frequency_is_searched_on_its_period():
+    # f_c falls by 1 % a code from 4.4 GHz; 4.0 GHz lies between codes 9 and 10
+    def frequency(code):
+        return 4.4e9 * 0.99 ** code
+
+    code, _ = search.successive_approximation(lambda c: 1 / frequency(c), 1 / 4.0e9)
+    assert code == min(range(32), key=lambda c: abs(1 / frequency(c) - 1 / 4.0e9))
+    assert abs(frequency(code) / 4.0e9 - 1) < 0.006
+
+
+def test_unset_k_fails():
     with pytest.raises(SimulationError, match="K"):
-        search.target_count(k=0)
+        search.k_at(3, ())
+    with pytest.raises(SimulationError, match="K"):
+        search.k_at(3, ((0, 8.0), (31, 0.0)))
