@@ -45,8 +45,9 @@ tx: setup counter
 trim: setup counter
 	$(PYTHON) -m hutch_pulse.trim --corner $(CORNER)
 
+# CORE=build/extracted/dl_core.spice calibrates on the extracted core
 calibrate: setup counter
-	$(PYTHON) -m hutch_pulse.calibrate
+	$(PYTHON) -m hutch_pulse.calibrate $(if $(CORE),--core $(CORE))
 
 # RECORDED RUNS
 # RECORD is codes, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the

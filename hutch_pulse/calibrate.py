@@ -27,9 +27,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, nargs="+", default=[0, 4, 8, 12, 16, 20, 24, 28, 31])
     parser.add_argument("--folder", default=str(ROOT / "build" / "calibrate"))
+    parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
     args = parser.parse_args(argv)
     try:
-        setup = Setup.standalone("tt", trim.TEMP, trim.VDD, Path(args.folder))
+        setup = Setup.standalone("tt", trim.TEMP, trim.VDD, Path(args.folder), args.core)
+        print(f"dl_core: {args.core or 'schematic'}")
         table = []
         print("code  count  f_ring_mhz  fc_ghz  K")
         for code in args.codes:

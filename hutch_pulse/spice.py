@@ -88,10 +88,20 @@ def kit_cells():
     return "\n".join(blocks) + "\n"
 
 
-def project_cells():
-    """The project's leaf cells, for runs outside signoff."""
+def project_cells(core=None):
+    """The project's leaf cells, for runs outside signoff.
+
+    core is an extracted netlist of dl_core, which then stands in for the
+    schematics of dl_core and delay_cell.
+    """
     parts = []
-    for leaf in LEAVES:
+    leaves = LEAVES if core is None else [leaf for leaf in LEAVES if leaf not in ("dl_core", "delay_cell")]
+    if core is not None:
+        core = Path(core)
+        if not core.is_file():
+            raise SimulationError(f"no extracted core at {core}: run make core-signoff")
+        parts.append(core.read_text())
+    for leaf in leaves:
         path = ROOT / "cells" / f"{leaf}.spice"
         if not path.is_file():
             raise SimulationError(f"missing cell file {path}")
@@ -123,10 +133,10 @@ class Setup:
                    os.environ.get("SIGNOFF_SEED") or "nominal")
 
     @classmethod
-    def standalone(cls, name, temp, vdd, folder):
+    def standalone(cls, name, temp, vdd, folder, core=None):
         settings = corner(name)
         header = kit_header(settings["process"], settings["res"], settings["cap"], temp, vdd)
-        return cls(header, project_cells(), folder, settings["process"], "nominal")
+        return cls(header, project_cells(core), folder, settings["process"], "nominal")
 
     def header_at(self, temp, vdd):
         return retarget(self.header, temp, vdd)
