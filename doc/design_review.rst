@@ -72,3 +72,53 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - tx prints amp_high_mv and amp_ratio once for N = 1 and once for N = 8, and every printed value is judged, so the lower amplitude and the ratio nearer a limit decide each row.
      - amplitude_high, amplitude_ratio at every corner. ``signoff run signoff/hutch_pulse.toml`` of 23 December 2026 (schematic): the lower of the two amplitudes decides amplitude_high. At tt N = 1 gives 98.4 mV and N = 8 169.7 mV; at ss with 85 C and 1.62 V N = 8 gives the lower value, 82.6 mV against 96.5 mV at N = 1, so the high level compresses at N = 8 there, as the case foresaw. Ratios 1.73 to 2.09 over tt, ss and ff.
+   * - R8
+     - Held-code drift. At ss, code 31, f_c falls from 3.22 GHz (25 C, 1.8 V) to 2.60 GHz (-40 C, 1.62 V) and 2.40 GHz (85 C, 1.62 V); at ff it rises from 4.53 to 4.90 GHz. About 64 % of D at code 14 is not starved, and that part carries the drift.
+     - serious
+     - Not fixed. The unstarved part was measured at 60 to 85 ps of the 105 ps cell in every size set tried within the specification's three-stage cell (doc/notes/dl_core-redesign.md), so the drift stays. The trim now takes K over the code (R9), which puts ss on code 0 and ff on code 31, where the drift is smaller. A bias that tracks the unstarved delay over supply and temperature would be a change of architecture and is not built.
+     - centre_frequency and centre_frequency_ss_hot at the held code; ``make record RECORD=drift``. Figures in the README's results table; the rows stay open in signoff/pending with this cause.
+   * - R9
+     - Window tracking: K = f_c / f_ring is 8.57, 7.88 and 7.45 at codes 11, 15 and 19, and window 1 / D is 1.00 at tt, 1.27 at ss and 0.87 at ff at each corner's pick.
+     - serious
+     - Window 1 / D is mostly a function of the starving current: 0.660, 1.009 and 1.250 at codes 0, 15 and 31 at tt, 0.685, 1.040 and 1.288 at ss and 0.712, 1.047 and 1.282 at ff (``make record RECORD=windows``). f_c therefore falls as the code rises at every corner, and a constant K made the search walk the wrong way. The trim now predicts f_c as K(code) times the counted ring, with K over the code from ``make calibrate`` at tt, and searches on the predicted period (doc/notes/trim-k-over-code.md).
+     - trim_accuracy at tt, ss and ff. With the first-cut core and chain (schematic, 25 C, 1.8 V) the new search picked code 0 at ss (3.858 GHz, against 3.223 GHz before) and code 31 at ff (4.035 GHz, against 4.528 GHz before). The signoff figures are in the README.
+   * - R10
+     - The starving masters and devices are 0.15 um long; XM15 (0.5 x 0.15 um) sets 8 % of I_n for every cell by hand, and XM14 sits at vdd - vbn while XM13 sits at its own VSG.
+     - serious
+     - Measured with the kit's mismatch model: sigma Vt 44 mV for XM15 (13.6 % of the current), 12 mV for XM13 and XM14 (3.5 and 3.8 %); XM14 runs in triode and passes 65 to 85 % of the DAC current, moving with supply (doc/notes/dl_core-redesign.md). Longer pfet_01v8 masters leave no headroom at 1.62 V, and a three-branch replica doubled the drift at ss, -40 C, 1.62 V, so the masters stay. The sigmas stand beside the devices.
+     - trim_accuracy_mismatch (eight fixed-seed samples at tt); ``make record RECORD=mismatch``.
+   * - R11
+     - The end dummies XC3 and XC4 (about 74 fF of MIM) load b0 with about 90 fF against about 34 fF on b1, so the b0 latency follows its buffer and the cap corner.
+     - moderate
+     - Measured: only window 1 moves with the passive corner (+2.6 % at ss with low res and cap, -3.2 % at ff with high res and cap, from 25 C and 1.8 V, ``make record RECORD=drift``). A unit-input dummy was tried with smaller buffers; it moves the codes but not the tracking, so it was not adopted in this round (doc/notes/dl_core-redesign.md).
+     - trim_accuracy; the drift record.
+   * - R12
+     - The tap buffers are sized for 150 fF against their real 25 to 30 fF, and their small first stages detect a slow ramp, so their mismatch becomes window error.
+     - moderate
+     - Confirmed by a per-block mismatch run: the b0 and b1 buffers with the starving masters carry 0.72 of the 8 % shift of mismatch sample 5 (doc/notes/mismatch-per-block.md). Four smaller buffer sets were simulated; they cut the slope of window 1 / D by a fifth but none tracks, and none was adopted in this round.
+     - trim_accuracy_mismatch; ``make record RECORD=mismatch CODE=15 SEED=5``.
+   * - R13
+     - Amplitude is a product of four absolute passives (R_pg, C_d, R_L, C_s): 0.59 between low and high res and cap, and 55 mV at ff.
+     - serious
+     - Third attempt: half of each lobe current referenced to res_high_po through a beta multiplier with start-up, and the balun's source capacitor changed (doc/notes/balun-amplitude-third-attempt.md).
+     - amplitude_high at every corner and at ss, 85 C, 1.62 V; the crossings record.
+   * - R14
+     - The output chain pulls the N = 1 centre to 3.48 GHz at D = 110 ps, rests f_c on fixed poles that move 7.9 % with the res and cap corner, and puts N = 8 at 4.65 GHz against 4.00 GHz at N = 1.
+     - moderate
+     - tx prints the N = 8 centre beside the N = 1 centre and their difference (fc_n8_shift_pct). The passive shift is carried by the third attempt of the chain (doc/notes/balun-amplitude-third-attempt.md).
+     - centre_frequency; tx at every corner.
+   * - R15
+     - measure.decode() split at the midpoint of the largest and smallest burst with no margin, so bursts of 98.41, 98.38, 98.41 and 98.38 mV from a transmitter with no PAM decoded as 1 0 1 0 with no symbol error.
+     - moderate
+     - decode() now needs the smallest high burst to reach 1.2 times the largest low one; otherwise every burst decodes as unknown and counts as a symbol error.
+     - tests/test_measure.py: test_nearly_equal_levels_are_all_wrong (the bursts of the case give 4 errors) and test_separation_decides_in_both_orders (1.21 and 1.19 times, in both orders).
+   * - R16
+     - The flipped voltage followers are feedback loops with no loop-gain run.
+     - serious
+     - benches/loop.sp breaks each follower loop and prints loop.phase_margin_deg, judged by the locked row balun_stability at every corner.
+     - balun_stability at tt, ss and ff.
+   * - R17
+     - The output_chain crossings gave 55.1 mV at ff, 85 C, 1.62 V and 70.5 mV at ss with low res and cap, and neither was a row or a pending entry.
+     - moderate
+     - ``make record RECORD=crossings`` runs each block's shortest bench at the four crossings (doc/notes/crossings.md). The amplitude at the crossings is listed in signoff/pending where it is below 80 mV.
+     - the crossings record.
