@@ -1,6 +1,7 @@
-"""Recorded runs outside CI: code sweeps, f_c over N, passive corners and the amplitude chain."""
+"""Recorded runs outside CI: code sweeps, tap windows, f_c over N, passive corners and the amplitude chain."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 
 from . import decks, measure, search, trim, tx
 from .ring_start import crossings
-from .spice import CORNERS, ROOT, Setup, SimulationError, kit_header, read_table, run
+from .spice import CORNERS, ROOT, Setup, SimulationError, kit_header, project_cells, read_table, run
 
 
 # CODE SWEEP
@@ -68,6 +69,78 @@ def sweep_codes(setup, codes):
         print(f"{code:4d} {rising * 1e12:14.1f} {falling * 1e12:14.1f} {count:6d} {ring / 1e6:11.1f} {step}")
 
 
+# TAP WINDOWS
+# The block bench dl_core_sweep gives the mean cell delay D, the windows and the
+# ring frequency per code; window 1 (b0 rising to b1 falling) is the N = 1 lobe.
+
+SWEEP_BENCH = ROOT / "benches" / "blocks" / "dl_core_sweep.sp"
+SWEEP_FIGURES = ["code", "d_ps", "window1_ps", "window2_ps", "departure_pct", "ring_mhz"]
+
+# Supply and temperature points held at the code found at 25 C and 1.8 V, with
+# the passives of each crossing of the specification and the project's hot slow row.
+DRIFT_POINTS = {
+    "tt": [(27, 1.8, "nom", "nom")],
+    "ss": [(-40, 1.62, "high", "high"), (-40, 1.98, "high", "high"), (85, 1.62, "high", "high"),
+           (25, 1.8, "low", "low")],
+    "ff": [(85, 1.98, "low", "low"), (85, 1.62, "low", "low"), (25, 1.8, "high", "high")],
+    "sf": [], "fs": [],
+}
+
+
+def sweep_deck(header, codes):
+    """dl_core_sweep with the model header in front and the codes in its loop."""
+    text = SWEEP_BENCH.read_text()
+    loop = re.search(r"^foreach value [0-9 ]+$", text, re.M)
+    if not loop:
+        raise SimulationError(f"{SWEEP_BENCH} has no code loop")
+    title, body = text.split("\n", 1)
+    body = body.replace(loop.group(0), "foreach value " + " ".join(str(code) for code in codes))
+    return f"{title}\n{header}\n{project_cells()}\n{body}"
+
+
+def read_sweep(log, codes):
+    """Rows of the sweep figures that the bench echoes, one per code."""
+    columns = {}
+    for name in SWEEP_FIGURES:
+        columns[name] = [float(value) for value in re.findall(rf"^sweep_{name} = (\S+)$", log, re.M)]
+    if any(len(values) != len(codes) for values in columns.values()):
+        raise SimulationError(f"the sweep printed {len(columns['code'])} of {len(codes)} codes")
+    rows = [dict(zip(SWEEP_FIGURES, values)) for values in zip(*columns.values())]
+    if [int(row["code"]) for row in rows] != list(codes):
+        raise SimulationError("the sweep printed its codes out of order")
+    return rows
+
+
+def sweep_at(folder, process, temp, vdd, res, cap, codes, name):
+    log = run(sweep_deck(kit_header(process, res, cap, temp, vdd), codes), folder, name)
+    return read_sweep(log, codes)
+
+
+def windows(name, folder, codes):
+    settings = CORNERS[name]
+    rows = sweep_at(folder, settings["process"], trim.TEMP, trim.VDD, settings["res"], settings["cap"],
+                    codes, "windows")
+    print("code  D_ps  window1_ps  window2_ps  window1/D  departure_pct  f_ring_mhz")
+    for row in rows:
+        print(f"{int(row['code']):4d} {row['d_ps']:6.1f} {row['window1_ps']:10.1f} {row['window2_ps']:10.1f} "
+              f"{row['window1_ps'] / row['d_ps']:9.3f} {row['departure_pct']:13.1f} {row['ring_mhz']:11.1f}")
+
+
+def drift(name, folder, codes):
+    settings = CORNERS[name]
+    reference = sweep_at(folder, settings["process"], trim.TEMP, trim.VDD, settings["res"], settings["cap"],
+                         codes, "drift_reference")
+    print(f"held codes {' '.join(str(code) for code in codes)}, reference {trim.TEMP} C and {trim.VDD} V")
+    print("temp  vdd   res   cap   code  D_ps  D_drift_pct  window1_ps  window1_drift_pct  window1/D")
+    for temp, vdd, res, cap in DRIFT_POINTS[settings["process"]]:
+        rows = sweep_at(folder, settings["process"], temp, vdd, res, cap, codes, f"drift_{temp}_{vdd:g}_{res}")
+        for base, row in zip(reference, rows):
+            print(f"{temp:4d} {vdd:4.2f} {res:5s} {cap:5s} {int(row['code']):4d} {row['d_ps']:6.1f} "
+                  f"{(row['d_ps'] / base['d_ps'] - 1) * 100:11.1f} {row['window1_ps']:10.1f} "
+                  f"{(row['window1_ps'] / base['window1_ps'] - 1) * 100:17.1f} "
+                  f"{row['window1_ps'] / row['d_ps']:9.3f}")
+
+
 # F_C OVER N
 
 def over_n(setup):
@@ -123,21 +196,31 @@ def stages(setup):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["codes", "over-n", "passives", "stages"])
+    parser.add_argument("record", choices=["codes", "windows", "drift", "over-n", "passives", "stages"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--folder", default=str(ROOT / "build" / "records"))
     parser.add_argument("--codes", type=int, nargs="+", default=list(range(32)),
-                        help="codes for the code sweep (default all 32)")
+                        help="codes for the code and window sweeps (default all 32), or the held codes of drift (default 15)")
     args = parser.parse_args(argv)
     folder = Path(args.folder) / f"{args.record}_{args.corner}"
-    if args.record == "codes" and args.codes != list(range(32)):
+    if args.record in ("codes", "windows") and args.codes != list(range(32)):
         folder = folder / f"from{args.codes[0]:02d}"
+    if args.record == "drift" and args.codes == list(range(32)):
+        args.codes = [15]
     try:
+        if any(code < 0 or code > 31 for code in args.codes):
+            raise SimulationError("codes run from 0 to 31")
+        if args.record == "windows":
+            print(f"windows: corner {args.corner} at {trim.TEMP} C and {trim.VDD} V, dl_core_sweep, schematic")
+            windows(args.corner, folder, args.codes)
+            return 0
+        if args.record == "drift":
+            print(f"drift: corner {args.corner}, dl_core_sweep, schematic")
+            drift(args.corner, folder, args.codes)
+            return 0
         setup = Setup.standalone(args.corner, trim.TEMP, trim.VDD, folder)
         print(f"{args.record}: corner {args.corner} at {trim.TEMP} C and {trim.VDD} V, schematic")
         if args.record == "codes":
-            if any(code < 0 or code > 31 for code in args.codes):
-                raise SimulationError("codes run from 0 to 31")
             sweep_codes(setup, args.codes)
         elif args.record == "over-n":
             over_n(setup)
