@@ -108,10 +108,15 @@ Each was simulated on development copies of the cell and the core (not in the pr
 
 ## What a fix needs
 
-With about 60 ps of unstarved delay per cell, D = 105 ps leaves s at 0.45 at best, and s = 0.8 would need D near 300 ps. Meeting the aims needs a change of the cell or of the tap scheme, to go through the design review first:
+With about 60 ps of unstarved delay per cell, D = 105 ps leaves s at 0.45 at best, and s = 0.8 would need D near 300 ps. Two other cells were tried in the same chain deck (tt, 25 C, 1.8 V, schematic), and neither gets there either:
 
-- a line of single starved inverters, one per tap, so that only one fast stage is unstarved;
-- a starved plain inverter as well, so that two of the three stages follow the current;
-- a longer delay per cell with the windows decoded from every other tap.
+| Cell | D per tap (ps) | s, falling / rising |
+|---|---|---|
+| starved inverter and starved plain inverter, then the pseudo-nMOS stage | 205 to 241 | 0.53 to 0.55 / 0.71 to 0.72 |
+| one starved inverter per tap | 118 | 0.36 / 0.36 |
+| one starved inverter per tap | 131 | 0.66 / 0.63 |
+| one starved inverter per tap | 238 | 0.82 / 0.78 |
+
+A starved stage built from l = 0.15 um devices is itself only partly starved near 100 ps: the starving devices leave saturation during the swing, and the charge of their drains is shared with the output. Holding f_c at a held code therefore needs more than a change of cell inside the delay line, for example a bias that tracks the unstarved delay across supply and temperature, and it goes through the design review first.
 
 Within the present topology the bias faults above (N master current 65 to 85 % of the P master's, moving with supply, and a DAC squeezed at ss, -40 C, 1.62 V) can be fixed only together with lower device densities, which slow the cell further.
