@@ -106,6 +106,18 @@ Each was simulated on development copies of the cell and the core (not in the pr
 
    The smaller buffers cut the slope of window 1 / D by about a fifth and save 0.4 mW, but none tracks, two-stage buffers give edges near 100 ps, and the heavier first stage (2.2/1.2, which halves the threshold sigma) adds 12 % to D and sets window 1 at 106 ps or more at every code. None was adopted: each moves K and the codes, and tracking stays out by 20 to 30 %.
 
+5. Unit-input dummies alone, with the first-cut buffers: a source unit's ta inverter (n 4 um, p 10 um) on b0 and a small inverter (n 1 um, p 1.5 um) on b8, in place of the 74 fF MIM capacitors (dl_core_sweep, 25 C, 1.8 V). Window 1 no longer moves with the cap corner (149.2 ps at ss code 31 and 98.2 ps at ff code 6, with high or low cap alike), but b0 now switches about 10 ps earlier, so window 1 is 10 ps longer at every code:
+
+| Corner, code | Window 1, MIM dummy (ps) | Window 1, unit-input dummy (ps) | Window 1 / D, unit-input dummy |
+|---|---|---|---|
+| tt, 0 | 90.8 | 101.0 | 0.735 |
+| tt, 14 | 103.8 | 114.1 | 1.088 |
+| tt, 31 | 114.0 | 124.3 | 1.362 |
+| ss, 31 | 136.1 | 149.2 | 1.412 |
+| ff, 6 | 90.2 | 98.2 | 0.942 |
+
+   The first cut reaches 4.0 GHz at code 14 (window 1 near 104 ps) only because the oversized dummy holds b0 back. With the real load, window 1 is 101 ps or more at every code, so 4.0 GHz would sit near code 0 at tt, with nothing left for ff. Not adopted for that reason, though the dummy is wrong as drawn.
+
 ## What a fix needs
 
 With about 60 ps of unstarved delay per cell, D = 105 ps leaves s at 0.45 at best, and s = 0.8 would need D near 300 ps. Two other cells were tried in the same chain deck (tt, 25 C, 1.8 V, schematic), and neither gets there either:

@@ -20,7 +20,7 @@ The pseudo-nMOS stage of each cell rises on a slow ramp set by the vbp load curr
 
    Starving the pull-down adds its own unstarved delay, so every set that kept the windows within 5 % of D could not reach 110 ps at tt, and every set fast enough at tt lost the balance at code 31. The two sets run at ss (25 C) departed by 15 to 27 %. No set met both, and the core stays at the first cut.
 
-3. A redesign of the cell for a starved fraction of 80 % on both edges, with the bias, the tap buffers and the end dummies resized (note "Starved fraction of the delay cell", sections "Where the delay goes" and "Size sets tried"). It found the cause one level down: the first cut's falling output is only 17 % starved (the starving devices carry 0.35 to 0.5 mA, so the switches and the slow input ramp set the first stage), and in dl_core the rising-tap buffer latency falls by 36 ps from code 0 to 31 while the falling-tap latency grows by 11 ps (dl_core_taps, tt, 25 C, 1.8 V, schematic). No size set within the topology made window 1 follow D: the plain inverter and the pseudo-nMOS pull-down hold about 60 ps per cell that no starving current reaches, so the starved fraction stays at or below 0.46 near 105 ps. Smaller four-stage tap buffers with unit-input dummies lowered the slope of window 1 / D by about a fifth (0.695 to 1.154 over codes 0 to 31 at tt, against 0.660 to 1.250) and were not adopted.
+3. A redesign of the cell for a starved fraction of 80 % on both edges, with the bias, the tap buffers and the end dummies resized (note "Starved fraction of the delay cell", sections "Where the delay goes" and "Size sets tried"). It found the cause one level down: the first cut's falling output is only 17 % starved (the starving devices carry 0.35 to 0.5 mA, so the switches and the slow input ramp set the first stage), and in dl_core the rising-tap buffer latency falls by 36 ps from code 0 to 31 while the falling-tap latency grows by 11 ps (dl_core_taps, tt, 25 C, 1.8 V, schematic). No size set within the topology made window 1 follow D: the plain inverter and the pseudo-nMOS pull-down hold about 60 ps per cell that no starving current reaches, so the starved fraction stays at or below 0.46 near 105 ps. Smaller four-stage tap buffers with unit-input dummies lowered the slope of window 1 / D by about a fifth (0.695 to 1.154 over codes 0 to 31 at tt, against 0.660 to 1.250) and were not adopted. Replacing only the 74 fF MIM dummy on b0 by the input of a source unit lengthens window 1 by about 10 ps at every code, so the first cut's 4.0 GHz at code 14 rests on the oversized dummy holding b0 back.
 
 ## What is left
 
