@@ -69,7 +69,7 @@ At the operating point of dl_core at code 14 (development deck), the N master XM
 | ss, -40 C, 1.62 V | 79.9 | 0.652 | 0.254 | 1.187 |
 | ff, 85 C, 1.98 V | 108.5 | 0.851 | 0.805 | 1.192 |
 
-The DAC output is vbp, which falls to 0.25 V at ss, -40 C and 1.62 V, where I(XM13) is 16 % below its value at tt. Both come from running the masters at five times the density of the cell devices (1.56 um and 0.5 um at l = 0.15 for 0.1 mA). A replica of the N master feeding the P master (three branches) makes the two currents equal by construction, but at these densities the replica also runs in triode, and in the chain deck the delay at ss, -40 C and 1.62 V then drifts by +36 % instead of +18 %. Lower densities need wider masters and cells, which slow the cell.
+The DAC output is vbp, which falls to 0.25 V at ss, -40 C and 1.62 V, where I(XM13) is 16 % below its value at tt. Both come from running the masters at five times the density of the cell devices (1.56 um and 0.5 um at l = 0.15 for 0.1 mA). A replica of the N master feeding the P master (three branches) makes the two currents equal by construction, but at these densities the replica also runs in triode, and in the chain deck the delay at ss, -40 C and 1.62 V then drifts by +36 % instead of +18 %. Lower densities need wider masters and cells, which slow the cell. Widening XM15 together with the cells' N starving devices (two and four times) lowers vbn to 1.03 and 0.90 V at tt and raises the ratio to 0.82 and 0.87, but it still spans 0.72 to 0.92 and 0.76 to 0.97 between ss, -40 C, 1.62 V and ff, 85 C, 1.98 V, because XM14 at l = 0.15 um still sees a drain voltage that moves with supply while that of XM13 does not.
 
 ## Mismatch of the starving devices and masters
 
