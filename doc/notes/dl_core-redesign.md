@@ -36,7 +36,7 @@ From code 0 to 31 the rising-tap latency falls by 36 ps (the pull-up ramp speeds
 | ss | 0.685 | 1.040 | 1.288 | 1.288 (code 31) |
 | ff | 0.712 | 1.047 | 1.282 | 0.865 (code 6) |
 
-The pick is the code whose ring is nearest the search's target of 502 MHz (code 14 at tt, code 6 at ff); at ss even code 31 falls short (493 MHz).
+The pick is the code whose ring is nearest the search's target of 502 MHz (code 14 at tt, code 6 at ff); at ss even code 31 falls short (493 MHz). The whole search agrees at ff: `python3 -m hutch_pulse.trim --corner ff` (the command of `make trim CORNER=ff`, 25 C, 1.8 V) picked code 6 (counts 116, 120 and 123 at codes 4, 6 and 7 against 120.5) and gave 4.528 GHz, with a step of 1.8 %.
 
 The aim was 3 % at every corner's pick. The ring frequency at the pick is the same at every corner (the search sets it), so K follows window 1 / D, which spreads from 0.87 to 1.29 between ff and ss.
 
@@ -69,7 +69,7 @@ At the operating point of dl_core at code 14 (development deck), the N master XM
 | ss, -40 C, 1.62 V | 79.9 | 0.652 | 0.254 | 1.187 |
 | ff, 85 C, 1.98 V | 108.5 | 0.851 | 0.805 | 1.192 |
 
-The DAC output is vbp, which falls to 0.25 V at ss, -40 C and 1.62 V, where I(XM13) is 16 % below its value at tt. Both come from running the masters at five times the density of the cell devices (1.56 um and 0.5 um at l = 0.15 for 0.1 mA). A replica of the N master feeding the P master (three branches) makes the two currents equal by construction, but at these densities the replica also runs in triode, and in the chain deck the delay at ss, -40 C and 1.62 V then drifts by +36 % instead of +18 %. Lower densities need wider masters and cells, which slow the cell. Widening XM15 together with the cells' N starving devices (two and four times) lowers vbn to 1.03 and 0.90 V at tt and raises the ratio to 0.82 and 0.87, but it still spans 0.72 to 0.92 and 0.76 to 0.97 between ss, -40 C, 1.62 V and ff, 85 C, 1.98 V, because XM14 at l = 0.15 um still sees a drain voltage that moves with supply while that of XM13 does not.
+The DAC output is vbp, which falls to 0.25 V at ss, -40 C and 1.62 V, where I(XM13) is 16 % below its value at tt. Both come from a high current density in the masters, and in the cells that copy them (1.56 um and 0.5 um at l = 0.15 um for 0.1 mA). A replica of the N master feeding the P master (three branches) makes the two currents equal by construction, but at these densities the replica also runs in triode, and in the chain deck the delay at ss, -40 C and 1.62 V then drifts by +36 % instead of +18 %. Lower densities need wider masters and cells, which slow the cell. Widening XM15 together with the cells' N starving devices (two and four times) lowers vbn to 1.03 and 0.90 V at tt and raises the ratio to 0.82 and 0.87, but it still spans 0.72 to 0.92 and 0.76 to 0.97 between ss, -40 C, 1.62 V and ff, 85 C, 1.98 V, because XM14 at l = 0.15 um still sees a drain voltage that moves with supply while that of XM13 does not.
 
 ## Mismatch of the starving devices and masters
 
@@ -116,7 +116,7 @@ Each was simulated on development copies of the cell and the core (not in the pr
 | ss, 31 | 136.1 | 149.2 | 1.412 |
 | ff, 6 | 90.2 | 98.2 | 0.942 |
 
-   The first cut reaches 4.0 GHz at code 14 (window 1 near 104 ps) only because the oversized dummy holds b0 back. With the real load, window 1 is 101 ps or more at every code, so 4.0 GHz would sit near code 0 at tt, with nothing left for ff. Not adopted for that reason, though the dummy is wrong as drawn.
+   The first cut reaches 4.0 GHz at code 14 (window 1 near 104 ps) only because the oversized dummy holds b0 back. With the real load, window 1 is 101 ps or more at every code, so the 104 ps that gives 4.0 GHz at tt would need a code near 0, with nothing left for ff. Not adopted for that reason, though the dummy is wrong as drawn.
 
 ## What a fix needs
 
