@@ -38,6 +38,8 @@ From code 0 to 31 the rising-tap latency falls by 36 ps (the pull-up ramp speeds
 
 The pick is the code whose ring is nearest the search's target of 502 MHz (code 14 at tt, code 6 at ff); at ss even code 31 falls short (493 MHz). The whole search agrees at ff: `python3 -m hutch_pulse.trim --corner ff` (the command of `make trim CORNER=ff`, 25 C, 1.8 V) picked code 6 (counts 116, 120 and 123 at codes 4, 6 and 7 against 120.5) and gave 4.528 GHz, with a step of 1.8 %.
 
+On this core `python3 -m hutch_pulse.calibrate` (the command of `make calibrate`) still gives K = 8.574, 7.878 and 7.451 at codes 11, 15 and 19 (mean 7.9675, the constant of the search), and the tt search picks code 14 at 3.989 GHz with a step of 0.74 % (`make trim CORNER=tt`, 25 C, 1.8 V).
+
 The aim was 3 % at every corner's pick. The ring frequency at the pick is the same at every corner (the search sets it), so K follows window 1 / D, which spreads from 0.87 to 1.29 between ff and ss.
 
 ## Drift at the held code
