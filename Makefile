@@ -50,7 +50,7 @@ calibrate: setup counter
 	$(PYTHON) -m hutch_pulse.calibrate $(if $(CORE),--core $(CORE))
 
 # RECORDED RUNS
-# RECORD is codes, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the
+# RECORD is codes, windows, drift, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the
 # code sweep, and mismatch takes CODE= and SEED=
 record: setup counter
 ifeq ($(RECORD),crossings)

@@ -102,7 +102,10 @@ def read_sweep(log, codes):
     """Rows of the sweep figures that the bench echoes, one per code."""
     columns = {}
     for name in SWEEP_FIGURES:
-        columns[name] = [float(value) for value in re.findall(rf"^sweep_{name} = (\S+)$", log, re.M)]
+        try:
+            columns[name] = [float(value) for value in re.findall(rf"^sweep_{name} = (\S+)$", log, re.M)]
+        except ValueError as error:
+            raise SimulationError(f"the sweep printed an unreadable {name}: {error}") from None
     if any(len(values) != len(codes) for values in columns.values()):
         raise SimulationError(f"the sweep printed {len(columns['code'])} of {len(codes)} codes")
     rows = [dict(zip(SWEEP_FIGURES, values)) for values in zip(*columns.values())]
