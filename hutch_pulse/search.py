@@ -10,12 +10,14 @@ PRESCALE = 4                 # ring_out to div_out
 TARGET_GHZ = 4.0
 
 # K = f_c / f_ring over the code at the typical corner, measured on the search
-# deck and the whole macro at the same codes by make calibrate (schematic, tt,
-# 25 C, 1.8 V). K is taken against the code, not the count: window 1 grows with
-# the starving current while the ring speeds up, so f_c falls as the code rises,
-# and at a given code K moves by a few percent between corners where at a given
-# count it moves by a fifth (doc/notes/trim-k-over-code.md).
-K_TABLE = ((0, 11.79), (4, 10.30), (8, 9.60), (12, 8.39), (16, 7.90), (20, 7.42), (24, 7.20), (28, 6.89), (31, 6.71))
+# deck and the whole macro at the same codes by make calibrate (schematic
+# first-cut core with the third output chain, tt, 25 C, 1.8 V, run in three
+# lanes of three codes). K is taken against the code, not the count: window 1
+# grows with the starving current while the ring speeds up, so f_c falls as the
+# code rises, and at a given code K moves by a few percent between corners
+# where at a given count it moves by a fifth (doc/notes/trim-k-over-code.md).
+K_TABLE = ((0, 11.437), (4, 10.152), (8, 9.284), (12, 8.348), (16, 7.784), (20, 7.368),
+           (24, 7.122), (28, 6.835), (31, 6.607))
 
 
 def k_at(code, table=None):
