@@ -3,8 +3,10 @@ CORNER ?= tt
 N ?= 1
 COUNTER := build/counter/hp_counter_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/layout/dl_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup counter test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
+.PHONY: all setup counter layout test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
 
 all: counter
 
@@ -26,11 +28,23 @@ $(COUNTER): rtl/hp_counter.sv rtl/hp_counter_cosim.v
 
 counter: $(COUNTER)
 
+# CORE LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is removed
+# first and looked for afterwards.
+$(LAYOUT): layout/dl_core.tcl
+	mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dl_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	test -f $(LAYOUT) || { echo "magic wrote no $(LAYOUT)"; grep -v '^Diagnostic' build/layout/magic.log | tail -20; exit 1; }
+
+layout: $(LAYOUT)
+
 # TESTS
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup counter
+signoff: setup counter layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -58,8 +72,11 @@ record: setup counter
 plots: setup counter
 	$(PYTHON) -m hutch_pulse.plots
 
+core-signoff: setup layout
+	signoff run signoff/hutch_pulse_core.toml
+
 # NOT BUILT YET
-model datasheet core-signoff:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
