@@ -177,17 +177,27 @@ proc device {name type sizes} {
     return $name
 }
 
-proc place {name cx rail_y} {
+# Devices sit against the channel, which keeps the switching wires short,
+# and a first-metal strap joins the ring of a short device to its rail.
+# With no channel edge given, the ring lies on the rail.
+proc place {name cx rail_y {edge ""}} {
     global dev
+    set ry $dev($name,ry)
     if {$dev($name,type) eq "p"} {
-        set cy [expr {$rail_y - $dev($name,ry)}]
+        set cy [expr {$edge eq "" ? $rail_y - $ry : $edge + 0.265 + $ry}]
+        set ring [expr {$cy + $ry}]
     } else {
-        set cy [expr {$rail_y + $dev($name,ry)}]
+        set cy [expr {$edge eq "" ? $rail_y + $ry : $edge - 0.085 - $ry}]
+        set ring [expr {$cy - $ry}]
     }
     set dev($name,cx) $cx
     set dev($name,cy) $cy
     set dev($name,rail) $rail_y
     getcell $dev($name,cell) child 0 0 parent [snap5 $cx] [snap5 $cy]
+    if {abs($ring - $rail_y) > 0.01} {
+        rect metal1 [expr {[contact_x $name 0] - 0.13}] $ring \
+            [expr {[contact_x $name $dev($name,nf)] + 0.13}] $rail_y
+    }
 
     # A lone poly contact pad is under the first-metal minimum area, so the
     # pads of a single finger grow away from the diffusion.
@@ -378,8 +388,8 @@ proc row_place {row x0 yvss tracks} {
         }
         set x [expr {$x + $right + $left + $extra}]
         if {$at ne "" && $x < $at} {set x $at}
-        if {$p ne ""} {place $p [expr {$x - [gate_x_rel $p]}] $yvdd}
-        if {$n ne ""} {place $n [expr {$x - [gate_x_rel $n]}] $yvss}
+        if {$p ne ""} {place $p [expr {$x - [gate_x_rel $p]}] $yvdd [expr {$chan_top + 0.4}]}
+        if {$n ne ""} {place $n [expr {$x - [gate_x_rel $n]}] $yvss [expr {$chan_bottom - 0.4}]}
         set right [expr {$next + $gap}]
     }
     set rowinfo($row,x1) [expr {$x + $right}]
@@ -397,8 +407,8 @@ proc row_place {row x0 yvss tracks} {
             set xa [expr {$dev($previous,cx) + [half_width $previous] + 0.18}]
             set xb [expr {$dev($p,cx) - [half_width $p] - 0.18}]
             if {$xb - $xa < 1.27} {
-                set ylo [expr {$yvdd - min([half_height $previous], [half_height $p])}]
-                rect nwell $xa $ylo $xb [expr {$yvdd + 0.265}]
+                set ylo [expr {$chan_top + 0.4}]
+                rect nwell $xa $ylo $xb [expr {$ylo + min([half_height $previous], [half_height $p]) + 0.265}]
             }
         }
         set previous $p
