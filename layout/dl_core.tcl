@@ -1024,6 +1024,29 @@ pin vss metal2 $x_vss_strap [expr {$ybottom + 0.5}]
 pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
 
 
+# GUARD RING
+# A substrate ring round the whole core, on vss through every vss rail
+set ring_x0 [expr {$x_vss_strap - 1.5}]
+set ring_y0 [expr {$ybottom - 1.2}]
+set ring_x1 [expr {$x_right + 3.0}]
+set ring_y1 [expr {$cap_y + [lindex $cap_plate 3] + 1.5}]
+box values [snap5 $ring_x0] [snap5 $ring_y0] [snap5 $ring_x1] [snap5 $ring_y1]
+sky130::subconn_guard_draw
+foreach {xa ya xb yb} [list $ring_x0 $ring_y0 $ring_x1 $ring_y0  $ring_x0 $ring_y1 $ring_x1 $ring_y1 \
+                            $ring_x0 $ring_y0 $ring_x0 $ring_y1  $ring_x1 $ring_y0 $ring_x1 $ring_y1] {
+    if {$ya == $yb} {
+        rect metal1 [expr {$xa - 0.145}] [expr {$ya - 0.145}] [expr {$xb + 0.145}] [expr {$ya + 0.145}]
+        rect mcon [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$ya + 0.085}]
+    } else {
+        rect metal1 [expr {$xa - 0.145}] [expr {$ya - 0.145}] [expr {$xa + 0.145}] [expr {$yb + 0.145}]
+        rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xa + 0.085}] [expr {$yb - 0.3}]
+    }
+}
+foreach row {A B C} {
+    rect metal1 $ring_x0 [expr {$rowinfo($row,vss) - $rail_width}] $x_vss_strap [expr {$rowinfo($row,vss) + 0.115}]
+}
+
+
 # OUTPUT
 select top cell
 file mkdir $out_dir
