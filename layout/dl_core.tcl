@@ -684,6 +684,7 @@ for {set s 0} {$s < $nstages} {incr s} {
     set chain_width [expr {$chain_width + [column_width [list tap0_${s}_p tap0_${s}_n]]}]
 }
 set cell_extra [expr {max(0.0, $chain_width + 1.2 - $cell_width)}]
+puts "dl_core cell pitch: [format %.3f [expr {$cell_width + $cell_extra}]] um"
 foreach c $cellnames {
     set first [lindex $cellcols($c) 0]
     lappend first $cell_extra
