@@ -331,13 +331,15 @@ proc tie_off {name} {
 }
 
 # Series devices: strip b of the first to strip a of the second, across
-# both rings, on metal2 at the height of the shorter strips
+# both rings, on metal2 in the middle of the height that both strips share
 proc series {first second} {
     global dev
-    set w [expr {min($dev($first,w), $dev($second,w))}]
-    set s [expr {-[toward $first]}]
-    set edge [expr {$dev($second,cy) + $s * $dev($second,w) / 2.0}]
-    set y [expr {$edge - $s * $w / 2.0}]
+    set lo [expr {max($dev($first,cy) - $dev($first,w) / 2.0, $dev($second,cy) - $dev($second,w) / 2.0)}]
+    set hi [expr {min($dev($first,cy) + $dev($first,w) / 2.0, $dev($second,cy) + $dev($second,w) / 2.0)}]
+    if {$hi - $lo < 0.32} {
+        error "devices $first and $second share too little strip height for their link"
+    }
+    set y [expr {($lo + $hi) / 2.0}]
     set x1 [contact_x $first 1]
     set x2 [contact_x $second 0]
     via1 $x1 $y v
