@@ -8,7 +8,7 @@ The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's de
 
 Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
 
-- Bias row (bottom): the iref resistor, then the 47 mirror units of the base current and the five DAC bits spread over both sides of the reference diode, with a dummy unit at each end and one beside bit 0 for balance. The DAC switches, the vbn master and the two pMOS masters close the row. Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
+- Bias row (bottom): the iref resistor, then the 47 mirror units of the base current and the five DAC bits spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The DAC switches, the vbn master and the two pMOS masters close the row. Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
 - Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. The cells sit at one pitch of 11.4 um, set by the tap buffer beside each cell, which is wider than the four device columns of a cell. Each tap rises on metal4 from the jog between two cells.
 - Tap row (top): the nine tap buffers, each beside the output of its own cell, and above them the two MIM end dummies on b0 and b8.
 
