@@ -1,6 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dl_core.tcl
-
 # SIZES
 # Total width, length and finger count of each device, as in cells/dl_core.spice
 # and cells/delay_cell.spice.
