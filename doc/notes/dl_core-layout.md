@@ -23,11 +23,11 @@ Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 3ad513f passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 174 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) is caught by LVS.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 73804a3 passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 174 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) is caught by LVS.
 
 ## Cell delay, schematic against extracted
 
-D is the mean cell delay from the buffered taps, measured by the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays) at 25 C and 1.8 V, once on the schematic cells and once on build/extracted/dl_core.spice from `signoff extract` of the same commit.
+D is the mean cell delay from the buffered taps, measured by the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays) at 25 C and 1.8 V, once on the schematic cells and once on build/extracted/dl_core.spice from `signoff extract` of commit 73804a3.
 
 | Corner, code | D schematic | D extracted |
 |---|---|---|
@@ -36,7 +36,7 @@ D is the mean cell delay from the buffered taps, measured by the taps deck of th
 
 ## Trim step on the extracted core
 
-The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 3ad513f:
+The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 73804a3:
 
 | Corner | Code picked | Ring at that code | Ring at code 16 | step_pct |
 |---|---|---|---|---|
@@ -50,4 +50,4 @@ The row trim_step (at most 3 %) is met at every corner, but only at the end of t
 
 The extracted cell delay is 2.1 times the schematic one, so the ring at code 31 reaches 256 MHz at tt against the 502 MHz that the trim needs (571 MHz on the schematic). With every extracted capacitor removed, the extracted netlist gives the schematic's delay to within 0.1 ps, so the loss is wiring capacitance alone. The cells' devices are 0.85 to 2.5 um wide and load each node with a few fF, and the wiring adds 9 to 10 fF on each tap (channel crossing, jog, metal4 riser to the tap buffer) and 1 to 5 fF on the inner nodes.
 
-A first floorplan hung every device from its rail, and the ring ran at 215 MHz at code 31 (tt). Placing the devices against the channel raised it to 256 MHz. The remaining gap cannot be closed by the layout alone: the cell has to be sized for its wiring (wider starving and stage devices at the same ratios, or fewer, stronger stages), and the layout then redrawn from the new sizes.
+A first floorplan hung every device from its rail, and the ring ran at 215 MHz at code 31 (tt). Placing the devices against the channel raised it to 256 MHz. Of the 9.3 fF on a tap, 4.0 fF is the metal4 riser and the first tap buffer stage in the tap row (Magic extraction of a copy without the riser), so the next layout step is to place that first stage beside its cell and lift only its output. The remaining gap cannot be closed by the layout alone: the cell has to be sized for its wiring (wider starving and stage devices at the same ratios, or fewer, stronger stages), and the layout then redrawn from the new sizes.
