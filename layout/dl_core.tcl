@@ -674,14 +674,28 @@ set columns_a $columns
 
 # cell pitch: the wider of a delay cell and a tap buffer, so that every tap
 # buffer sits beside the output of its own cell
+# The first tap buffer stage sits beside its cell, so that the long riser to
+# the tap row loads the buffered tap and not the ring.
+foreach c $cellnames {
+    if {[string match dummy* $c]} {
+        device ${c}_tap_p p [lindex $size(tap_stages) 0 0]
+        device ${c}_tap_n n [lindex $size(tap_stages) 0 1]
+        set first_stage [list ${c}_tap_p ${c}_tap_n]
+    } else {
+        set k [string range $c 4 end]
+        set first_stage [list tap${k}_0_p tap${k}_0_n]
+    }
+    lappend cellcols($c) $first_stage
+}
 set cell_width 0.0
 foreach column $cellcols(cell1) {
     set cell_width [expr {$cell_width + [column_width $column]}]
 }
 set chain_width 0.0
-for {set s 0} {$s < $nstages} {incr s} {
+for {set s 1} {$s < $nstages} {incr s} {
     set chain_width [expr {$chain_width + [column_width [list tap0_${s}_p tap0_${s}_n]]}]
 }
+lappend columns_a {tap0_0_p tap0_0_n}
 set cell_extra [expr {max(0.0, $chain_width + 1.2 - $cell_width)}]
 puts "dl_core cell pitch: [format %.3f [expr {$cell_width + $cell_extra}]] um"
 foreach c $cellnames {
@@ -699,6 +713,7 @@ set ta(vbn) 0
 set ta(jog) 1
 set ta(test_n) 2
 set ta(line_in) 3
+set ta(link) 3
 set ta(ring_back) 4
 set ta(test) 5
 set ta(vbp) 6
@@ -746,24 +761,33 @@ hwire metal2 $xdrive $xv $yj 0.13
 set xout [lindex [strips t0_load_p b $yj] 0]
 strips t0_pull_n b $yj
 
-# taps leave for row B on metal4 from the jog between stages
-proc tap_riser {x} {
-    global yj taps
-    stack123 $x $yj
-    lappend taps $x
+# first tap stage: the tap in on the jog track, on to the next cell on
+# metal3, and the buffered tap up to row B on metal4
+proc tap_stage {p n xout} {
+    global yj taps ta
+    hwire metal2 $xout [gate_tap $p A $ta(jog)] $yj 0.13
+    set xd [inverter $p $n A $ta(jog)]
+    set xlink [gate_tap $p A $ta(link)]
+    via2 $xlink [track A $ta(link)]
+    set xr [expr {$xd + 0.7}]
+    hwire metal2 $xd $xr $yj 0.13
+    stack123 $xr $yj
+    lappend taps $xr
+    return $xlink
 }
 set taps {}
-tap_riser [expr {$xout + 0.7}]
+set xlink [tap_stage tap0_0_p tap0_0_n $xout]
 
 # delay cells
 foreach c $cellnames {
-    lassign $cellcols($c) c1 c2 c3 c4
+    lassign $cellcols($c) c1 c2 c3 c4 c5
     lassign $c1 m1 m4
     lassign $c2 m2 m3
     lassign $c3 m5 m6
     lassign $c4 m7 m8
+    lassign $c5 tap_p tap_n
     if {[string match dummy* $c]} {
-        foreach d [list $m1 $m2 $m3 $m4 $m5 $m6 $m7 $m8] {tie_off $d}
+        foreach d [list $m1 $m2 $m3 $m4 $m5 $m6 $m7 $m8 $tap_p $tap_n] {tie_off $d}
         continue
     }
     strips $m1 a rail
@@ -772,11 +796,12 @@ foreach c $cellnames {
     via2 [gate $m4 [track A $ta(vbn)]] [track A $ta(vbn)]
     series $m1 $m2
     series $m4 $m3
-    set xin [gate_tap $m2 A $ta(jog)]
+    set xin [gate_tap $m2 A $ta(link)]
+    via2 $xin [track A $ta(link)]
+    hwire metal3 $xlink $xin [track A $ta(link)] 0.17
     gate_bars $m2
     gate_bars $m3
     vwire metal1 [gate_x $m2 0] [pad_y $m2 chan] [pad_y $m3 chan] 0.085
-    hwire metal2 $xout $xin $yj 0.13
     set x1 [lindex [strips $m2 b $yj] 0]
     strips $m3 b $yj
     set x2 [inverter $m5 $m6 A $ta(jog)]
@@ -787,7 +812,7 @@ foreach c $cellnames {
     hwire metal2 $x2 [gate $m8 $yj] $yj 0.13
     set xout [lindex [strips $m7 b $yj] 0]
     strips $m8 b $yj
-    tap_riser [expr {$xout + 0.7}]
+    set xlink [tap_stage $tap_p $tap_n $xout]
 }
 
 # added stage closes the ring
@@ -800,7 +825,9 @@ series added_starve_n added_input_n
 gate_bars added_input_p
 gate_bars added_input_n
 vwire metal1 [gate_x added_input_p 0] [pad_y added_input_p chan] [pad_y added_input_n chan] 0.085
-hwire metal2 $xout [gate_tap added_input_p A $ta(jog)] $yj 0.13
+set xin [gate_tap added_input_p A $ta(link)]
+via2 $xin [track A $ta(link)]
+hwire metal3 $xlink $xin [track A $ta(link)] 0.17
 set xrb_end [lindex [strips added_input_p b [track A $ta(ring_back)]] 0]
 strips added_input_n b [track A $ta(ring_back)]
 via2 $xrb_end [track A $ta(ring_back)]
@@ -825,8 +852,8 @@ strips nand_tap_n b $yj
 gate_bars nand_tap_p
 gate_bars nand_tap_n
 vwire metal1 [gate_x nand_tap_p 0] [pad_y nand_tap_p chan] [pad_y nand_tap_n chan] 0.085
-set x_b8_in [gate_tap nand_tap_p A $ta(line_in)]
-via2 $x_b8_in [track A $ta(line_in)]
+set x_b8_in [gate_tap nand_tap_p A $ta(test_n)]
+via2 $x_b8_in [track A $ta(test_n)]
 hwire metal2 $xn1 $xn2 $yj 0.13
 
 set xro [inverter ring_out_p ring_out_n A $ta(jog)]
@@ -837,8 +864,8 @@ pin ring_out metal2 $xro $yj
 # ROW B: tap buffers, one beside each tap riser
 set columns_b {}
 for {set k 0} {$k <= 8} {incr k} {
-    for {set s 0} {$s < $nstages} {incr s} {
-        if {$s == 0} {
+    for {set s 1} {$s < $nstages} {incr s} {
+        if {$s == 1} {
             lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n 0.0 [expr {[lindex $taps $k] + 0.9}]]
         } else {
             lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n]
@@ -859,11 +886,11 @@ for {set k 0} {$k <= 8} {incr k} {
     set xt [lindex $taps $k]
     vwire metal4 $xt $yj $ybt 0.17
     via3 $xt $ybt
-    set xv [gate_tap tap${k}_0_p B $tb(tap)]
+    set xv [gate_tap tap${k}_1_p B $tb(tap)]
     via2 $xv $ybt
     hwire metal3 $xt $xv $ybt 0.17
-    set xd [inverter tap${k}_0_p tap${k}_0_n B $tb(jog)]
-    for {set s 1} {$s < $nstages} {incr s} {
+    set xd [inverter tap${k}_1_p tap${k}_1_n B $tb(jog)]
+    for {set s 2} {$s < $nstages} {incr s} {
         set xv [gate_tap tap${k}_${s}_p B $tb(jog)]
         hwire metal2 $xd $xv $ybj 0.13
         set xd [inverter tap${k}_${s}_p tap${k}_${s}_n B $tb(jog)]
@@ -994,9 +1021,9 @@ foreach k {0 8} {
     stack12 $xb $y_cap_band
     if {$k == 8} {
         # b8 also feeds the prescaler tap in row A
-        vwire metal4 $xd $ybl [track A $ta(line_in)] 0.17
-        via3 $xd [track A $ta(line_in)]
-        hwire metal3 $xd $x_b8_in [track A $ta(line_in)] 0.17
+        vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
+        via3 $xd [track A $ta(test_n)]
+        hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
     }
 }
 
