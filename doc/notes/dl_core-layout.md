@@ -48,7 +48,7 @@ The row trim_step (at most 3 %) is met at every corner, but only at the end of t
 
 ## The extracted ring runs at half the schematic frequency
 
-The extracted cell delay is about twice the schematic one, so the ring at code 31 reaches 264.7 MHz at tt against the 502 MHz that the trim needs (571 MHz on the schematic). With every extracted capacitor removed, the extracted netlist gives the schematic's delay to within 0.1 ps, so the loss is wiring capacitance alone. The cells' devices are 0.85 to 2.5 um wide and load each node with a few fF, and the wiring adds about 7.4 fF on each tap (channel crossings, the metal3 link to the next cell, the gate line of the first tap stage) and 1 to 5 fF on the inner nodes.
+The extracted cell delay is about twice the schematic one, so the ring at code 31 reaches 264.7 MHz at tt against the 502 MHz that the trim needs (571 MHz on the schematic in the recorded code sweep, hutch-pulse, Results at the typical corner). With every extracted capacitor removed, the extracted netlist gives the schematic's delay to within 0.1 ps, so the loss is wiring capacitance alone. The cells' devices are 0.85 to 2.5 um wide and load each node with a few fF, and the wiring adds about 7.4 fF on each tap (channel crossings, the metal3 link to the next cell, the gate line of the first tap stage) and 1 to 5 fF on the inner nodes.
 
 Three floorplans were extracted, with the ring at code 31 at tt:
 
