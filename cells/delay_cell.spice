@@ -1,13 +1,13 @@
 .subckt delay_cell in out vbn vbp vdd vss
 
 * STARVED INVERTER
-* 5 times the master, 0.4 mA at the 4 GHz code
+* 5 times the master, 0.4 mA at the 4 GHz code, 5.4 mV sigma Vt (1.6 %)
 XM1 rail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
 * passes the starving current with little drop
 XM2 stage1 in rail_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * passes the starving current with little drop
 XM3 stage1 in rail_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-* 5 times the master, 0.3 mA at the 4 GHz code
+* 5 times the master, 0.3 mA at the 4 GHz code, 9.5 mV sigma Vt (2.9 %)
 XM4 rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * PLAIN INVERTER

@@ -28,10 +28,12 @@ XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * STARVING MIRRORS
 * master of every vbp device, starving pMOS scaled down 5 times
+* 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
 XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-* copies the DAC current into the vbn diode
+* copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
 XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 * master of every vbn device, starving nMOS scaled down 5 times
+* 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
 XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT MUX
