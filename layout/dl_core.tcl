@@ -629,10 +629,11 @@ set unitkind($name) X
 lappend right $name
 set bias_columns {}
 foreach u $left {lappend bias_columns [list "" $u]}
-lappend bias_columns {"" ref_diode}
+# the two pMOS masters flank the diode
+lappend bias_columns {master_p ""} {"" ref_diode} {copy_p ""}
 foreach u $right {lappend bias_columns [list "" $u]}
 for {set b 0} {$b < 5} {incr b} {lappend bias_columns [list "" dac_switch_$b]}
-lappend bias_columns {"" master_n} {master_p ""} {copy_p ""}
+lappend bias_columns {"" master_n}
 row_columns C $bias_columns
 
 # resistor at the left end of row C
