@@ -8,7 +8,7 @@ The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's de
 
 Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
 
-- Bias row (bottom): the iref resistor, then the 47 mirror units of the base current and the five DAC bits spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The DAC switches, the vbn master and the two pMOS masters close the row. Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
+- Bias row (bottom): the iref resistor, then the 47 mirror units of the base current and the five DAC bits spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn diode flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
 - Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer, so the ring carries only that stage's gate, and the buffered tap rises on metal4 to the tap row. The cells sit at one pitch of 10.25 um, set by the rest of the tap buffer above each cell. The dummy cells have the same columns, every terminal on its rail.
 - Tap row (top): the remaining stages of the nine tap buffers, each above its own cell, and above them the two MIM end dummies on b0 and b8.
 
@@ -17,17 +17,17 @@ Each row holds pMOS above and nMOS below a routing channel. The devices sit agai
 | Size | 176.4 x 81.0 um |
 | Area (signoff figure dl_core.area_um2) | 14283 um² |
 | Cell pitch | 10.25 um |
-| Wiring capacitance (dl_core.wiring_fF) | 1066 fF |
+| Wiring capacitance (dl_core.wiring_fF) | 1079 fF |
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 603769d passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 174 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) is caught by LVS.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 90797c8 passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 174 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) is caught by LVS.
 
 ## Cell delay, schematic against extracted
 
-D is the mean cell delay from the buffered taps, measured by the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays) at 25 C and 1.8 V, once on the schematic cells and once on build/extracted/dl_core.spice from `signoff extract` of commit 603769d.
+D is the mean cell delay from the buffered taps, measured by the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays) at 25 C and 1.8 V, once on the schematic cells and once on build/extracted/dl_core.spice from `signoff extract` of commit 90797c8.
 
 | Corner, code | D schematic | D extracted |
 |---|---|---|
@@ -36,13 +36,13 @@ D is the mean cell delay from the buffered taps, measured by the taps deck of th
 
 ## Trim step on the extracted core
 
-The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 603769d:
+The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 90797c8:
 
 | Corner | Code picked | Ring at that code | Ring at code 16 | step_pct |
 |---|---|---|---|---|
 | tt | 31 | 264.7 MHz | 237.1 MHz | 0.506 % |
-| ss | 31 | 225.2 MHz | 202.6 MHz | 0.472 % |
-| ff | 31 | 307.8 MHz | 275.4 MHz | 0.521 % |
+| ss | 31 | 225.2 MHz | 202.6 MHz | 0.471 % |
+| ff | 31 | 307.8 MHz | 275.3 MHz | 0.520 % |
 
 The row trim_step (at most 3 %) is met at every corner, but only at the end of the code range, since the target is out of reach.
 
