@@ -1,4 +1,4 @@
-.subckt balun bin vr nref txp txn vdd vss
+.subckt balun bin vr nref txp txn gn hn gp hp vdd vss
 
 * BIAS
 * 40 uA from nref, 2x the reference diode
@@ -15,7 +15,7 @@ XM12 pref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 XM13 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PAIR
-* Each side has its own sink and the sources meet only through XCS, so the pair passes
+* Each side has its own sink and the sources meet only through C_s, so the pair passes
 * the derivative of bin. The time constant is R_L times the source capacitance.
 * 24x the local diode, 0.96 mA a side at tt
 XM5A sa nbias vss vss sky130_fd_pr__nfet_01v8 w=44.2 l=0.15 nf=2 ad=6.409 as=12.82 pd=44.78 ps=89.56
@@ -23,8 +23,13 @@ XM5B sb nbias vss vss sky130_fd_pr__nfet_01v8 w=44.2 l=0.15 nf=2 ad=6.409 as=12.
 * lvt for source headroom under a 300 mV gate swing at 1.62 V
 XM6 dn bin sa vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=0.15 nf=4 ad=3.219 as=4.829 pd=23.36 ps=35.04
 XM7 dp vr sb vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=0.15 nf=4 ad=3.219 as=4.829 pd=23.36 ps=35.04
-* 60 fF, with R_L a 67 ps differentiator
-XCS sa sb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* C_s is gate oxide, two pMOS in series whose shared well and diffusion sit at vdd through XRS.
+* Both gates rest near 0.25 V, so both channels stay inverted at every corner, and C_s follows
+* neither the MIM corner nor temperature. About 75 fF across sa and sb.
+XCSA csmid sa csmid csmid sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XCSB csmid sb csmid csmid sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 29 kohm, holds csmid at vdd far below the band
+XRS vdd csmid vss sky130_fd_pr__res_high_po w=1 l=80
 * 420 ohm, the largest load that holds f_c near 3.45 GHz at 110 ps
 XRL1 vdd dn sky130_fd_pr__res_generic_po w=1.5 l=13
 XRL2 vdd dp sky130_fd_pr__res_generic_po w=1.5 l=13
@@ -34,6 +39,8 @@ XRL2 vdd dp sky130_fd_pr__res_generic_po w=1.5 l=13
 * takes the load current under local feedback. XFN4 and XFN5 lift xn above the gate of XFN3,
 * so that XFN2 stays saturated as the pair drains move with vdd from 1.62 V to 1.98 V.
 * The follower bodies are tied to their sources, so XFN2 and XFP2 need a deep n-well.
+* The shunt gates hn and hp are ports, joined to gn and gp outside the cell, so that the loop
+* bench can open each loop there.
 * 58x the pMOS diode, 1.6 mA at tt because the sources sit at a lower Vsd than the diode
 XFN1 xn pref vdd vdd sky130_fd_pr__pfet_01v8 w=116.3 l=0.15 nf=12 ad=16.86 as=19.67 pd=119.8 ps=139.7
 XFP1 xp pref vdd vdd sky130_fd_pr__pfet_01v8 w=116.3 l=0.15 nf=12 ad=16.86 as=19.67 pd=119.8 ps=139.7
@@ -41,8 +48,8 @@ XFP1 xp pref vdd vdd sky130_fd_pr__pfet_01v8 w=116.3 l=0.15 nf=12 ad=16.86 as=19
 XFN2 xn dn sn sn sky130_fd_pr__nfet_01v8_lvt w=25.3 l=0.15 nf=2 ad=3.668 as=7.337 pd=25.88 ps=51.76
 XFP2 xp dp sp sp sky130_fd_pr__nfet_01v8_lvt w=25.3 l=0.15 nf=2 ad=3.668 as=7.337 pd=25.88 ps=51.76
 * shunt device, carries the follower current and the load current
-XFN3 sn gn vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04
-XFP3 sp gp vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04
+XFN3 sn hn vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04
+XFP3 sp hp vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04
 * 7.3 kohm at 55 uA, a 0.4 V shift
 XFN4 xn gn vss sky130_fd_pr__res_high_po w=1 l=21.3
 XFP4 xp gp vss sky130_fd_pr__res_high_po w=1 l=21.3

@@ -22,9 +22,9 @@ XCD pg bin sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 XRF bin vr vss sky130_fd_pr__res_high_po w=1 l=1.42
 
 * VR DIVIDER
-* 0.65 vdd centres the bin swing between the sink and the pair drain, 50 uA
-XRR1 vdd vr vss sky130_fd_pr__res_high_po w=1 l=40
-XRR2 vr vss vss sky130_fd_pr__res_high_po w=1 l=76
+* 0.7 vdd keeps the pair sources off their sinks' knee at 1.62 V under a 370 mV lobe, 50 uA
+XRR1 vdd vr vss sky130_fd_pr__res_high_po w=1 l=34.8
+XRR2 vr vss vss sky130_fd_pr__res_high_po w=1 l=81.2
 * 1.3 pF quiet reference for the pair
 XCR vr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

@@ -24,7 +24,9 @@ xcas pgn pgp pg nref vdd vss pg_cascode
 
 * SHAPING AND OUTPUT
 xfilter pg bin vr vdd vss band_filter
-xbalun bin vr nref txp txn vdd vss balun
+* Each follower loop of the balun closes at its shunt gate, between ports gn and hn (gp and hp
+* on the other side), so that the loop bench can open it.
+xbalun bin vr nref txp txn gn gn gp gp vdd vss balun
 
 * WIRE LOADS
 * estimates at about 0.15 fF per um of route, from a floorplan with the units

@@ -1,17 +1,38 @@
 .subckt pg_cascode pgn pgp pg nref vdd vss
 
+* REFERENCE
+* Beta multiplier in weak inversion, I_B = n V_T ln 8 / R_B, about 5.7 uA at tt. Half of each
+* lobe comes from here, so that half of the lobe voltage I R_pg is a res_high_po ratio times kT/q.
+XMB1 nbeta nbeta vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1x, weak inversion
+XMB2 pbeta nbeta rbeta vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 8x, ln 8 across R_B
+XRB rbeta vss vss sky130_fd_pr__res_high_po w=1 l=38 $ 13.8 kohm
+XMB3 pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 nbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB5 nptat pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ into a strong-inversion diode
+XMB6 nptat nptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.7 uA diode for the nMOS side
+XCB pbeta vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiet mirror gate
+
+* START-UP
+* The multiplier also rests at zero current. Until nptat is near its final level, st stays high and
+* XMS1 pulls pbeta down. Once I_B flows, XMS3 holds st low and XMS1 off.
+XMS2 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA pull-up
+XMS3 st nptat vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, keeps st high until I_B is near its final value
+XMS1 pbeta st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * MIRRORS
 XMM1 pmirror nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the pMOS diode
 XMM2 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode
-XMM3 casn pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=1 ad=6.264 as=6.264 pd=43.78 ps=43.78 $ 54 uA sets the 2.3 mA sink lobe
-XMM4 casp nref vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=1 ad=2.842 as=2.842 pd=20.18 ps=20.18 $ 49 uA sets the 2.3 mA source lobe
+XMM3 casn pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=14.04 l=1 ad=4.072 as=4.072 pd=28.66 ps=28.66 $ 35 uA, fixed half of the sink lobe
+XMM5 casn pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58 $ 35 uA at tt, PTAT half of the sink lobe
+XMM4 casp nref vss vss sky130_fd_pr__nfet_01v8 w=6.37 l=1 ad=1.847 as=1.847 pd=13.32 ps=13.32 $ 32 uA, fixed half of the source lobe
+XMM6 casp nptat vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=12.38 ps=12.38 $ 32 uA at tt, PTAT half of the source lobe
 
 * KEEP-ALIVE
 XMK1 pgn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA holds pgn between lobes
 XMK2 pgp pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA matches the nMOS side
 
 * NMOS REPLICA
-XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at 1/50
+XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cascode at 1/50
 XMRN1 repn_1 vdd repn_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five in series copy the 10 um switch at 1/50
 XMRN2 repn_2 vdd repn_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
 XMRN3 repn_3 vdd repn_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
@@ -27,7 +48,7 @@ XMRP4 repp_4 vss repp_5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMRP5 repp_5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch copy
 
 * CASCODES
-XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 2.3 mA at 0.2 V saturation, 15 fF on pg
+XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 2.9 mA, stays out of triode at the foot of a sink lobe at 1.62 V, 30 fF on pg
 XMCP pg casp pgp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 18 fF on pg, near triode at the top of a source lobe
 
 * DECOUPLING

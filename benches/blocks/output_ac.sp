@@ -17,7 +17,7 @@ cpg pg vss 40f
 
 * DUT
 xfilter pg bin vr vdd vss band_filter
-xbalun bin vr nref txp txn vdd vss balun
+xbalun bin vr nref txp txn gn gn gp gp vdd vss balun
 
 * LOADS
 rloadp txp 0 50

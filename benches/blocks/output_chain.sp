@@ -41,7 +41,7 @@ cpg pg vss 40f
 
 * DUT
 xfilter pg bin vr vdd vss band_filter
-xbalun bin vr nref txp txn vddb vss balun
+xbalun bin vr nref txp txn gn gn gp gp vddb vss balun
 
 * LOADS
 rloadp txp 0 50
