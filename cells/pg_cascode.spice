@@ -15,7 +15,8 @@ XCB pbeta vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiet mirror gate
 * START-UP
 * The multiplier also rests at zero current. Until nptat is near its final level, st stays high and
 * XMS1 pulls pbeta down. Once I_B flows, XMS3 holds st low and XMS1 off.
-XMS2 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA pull-up
+XMS2 st vss stm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, under 1 uA pull-up
+XMS4 stm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS3 st nptat vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, keeps st high until I_B is near its final value
 XMS1 pbeta st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
