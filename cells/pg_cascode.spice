@@ -33,7 +33,7 @@ XMK1 pgn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMK2 pgp pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA matches the nMOS side
 
 * NMOS REPLICA
-XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cascode at 1/50
+XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at 1/50
 XMRN1 repn_1 vdd repn_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five in series copy the 10 um switch at 1/50
 XMRN2 repn_2 vdd repn_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
 XMRN3 repn_3 vdd repn_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
@@ -49,7 +49,7 @@ XMRP4 repp_4 vss repp_5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMRP5 repp_5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch copy
 
 * CASCODES
-XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 2.9 mA, stays out of triode at the foot of a sink lobe at 1.62 V, 30 fF on pg
+XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 15 fF on pg, in triode at the foot of a 2.9 mA lobe
 XMCP pg casp pgp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 18 fF on pg, near triode at the top of a source lobe
 
 * DECOUPLING
