@@ -25,9 +25,10 @@ XM6 dn bin sa vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=0.15 nf=4 ad=3.219 as=4.8
 XM7 dp vr sb vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=0.15 nf=4 ad=3.219 as=4.829 pd=23.36 ps=35.04
 * C_s is gate oxide, two pMOS in series whose shared well and diffusion sit at vdd through XRS.
 * Both gates rest near 0.25 V, so both channels stay inverted at every corner, and C_s follows
-* neither the MIM corner nor temperature. About 68 fF across sa and sb, the most that keeps 4.0 GHz at D = 85 ps.
-XCSA csmid sa csmid csmid sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.74 ps=56.61
-XCSB csmid sb csmid csmid sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.74 ps=56.61
+* neither the MIM corner nor temperature. 40 um holds the N = 8 burst at ss, 85 C and 1.62 V
+* above 80 mV, and 4.0 GHz then needs D = 82 ps at tt.
+XCSA csmid sa csmid csmid sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XCSB csmid sb csmid csmid sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 29 kohm, holds csmid at vdd far below the band
 XRS vdd csmid vss sky130_fd_pr__res_high_po w=1 l=80
 * 420 ohm, the largest load that holds f_c near 3.45 GHz at 110 ps
