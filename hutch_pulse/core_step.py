@@ -69,9 +69,19 @@ def ring_mhz(setup, code, vdd):
 
 
 def step(setup, vdd):
-    """Code nearest the target, the ring frequency at each code run, and the larger step."""
-    target = search.TARGET_GHZ * 1e3 / search.K
-    pick, frequencies = search.successive_approximation(lambda code: ring_mhz(setup, code, vdd), target)
+    """Code nearest the target, the ring frequency at each code run, and the larger step.
+
+    As in the trim search, f_c is predicted as K(code) times the ring and the
+    search runs on the predicted period, which rises with the code.
+    """
+    frequencies = {}
+
+    def period(code):
+        frequencies[code] = ring_mhz(setup, code, vdd)
+        return 1 / (search.k_at(code) * frequencies[code] * 1e6)
+
+    pick, _ = search.successive_approximation(period, 1 / (search.TARGET_GHZ * 1e9))
+    target = search.TARGET_GHZ * 1e3 / search.k_at(pick)
     for code in (pick - 1, pick + 1):
         if 0 <= code < 1 << search.BITS and code not in frequencies:
             frequencies[code] = ring_mhz(setup, code, vdd)
@@ -97,7 +107,7 @@ def main(argv=None):
         return 1
     for code in sorted(frequencies):
         print(f"code {code:2d}: ring {frequencies[code]:.2f} MHz")
-    print(f"target = {target:.2f} MHz, nearest code = {pick}")
+    print(f"ring for 4.0 GHz at code {pick} = {target:.2f} MHz, nearest code = {pick}")
     print(f"code = {pick}")
     print(f"step_pct = {worst:.3f}")
     return 0
