@@ -1,0 +1,18 @@
+# Blocks at the crossings
+
+Before the corners count as closed, each block's shortest bench ran once at the crossings of the specification's ranges: `make record RECORD=crossings` (hutch_pulse/crossings.py, schematic, the third output chain and the first-cut core), outside CI. The output_chain bench keeps its own lobe currents and edges (those of tt), so its amplitudes show the filter and balun alone; the per-case lobes are in doc/notes/balun-amplitude-third-attempt.md.
+
+| Block, figure | ss, -40 C, 1.98 V, high res and cap | ff, 85 C, 1.62 V, low res and cap | ss, -40 C, 1.62 V, low res and cap | ff, 85 C, 1.98 V, high res and cap |
+|---|---|---|---|---|
+| delay_cell, D | 117.2 ps | 105.1 ps | 148.1 ps | 90.4 ps |
+| dl_core, ring start after test | 2.83 ns | 0.41 ns | 3.78 ns | 0.30 ns |
+| dl_core, ring | 446 MHz | 494 MHz | 350 MHz | 579 MHz |
+| units, high lobe, N = 1 | 2.75 mA | 2.30 mA | 2.74 mA | 2.40 mA |
+| units, lobe ratio high to low, N = 1 | 1.87 | 1.83 | 2.09 | 1.67 |
+| demux, enable margin before window 1 (high, low) | 90, 99 ps | 79, 88 ps | 67, 80 ps | 93, 101 ps |
+| pg_cascode, sink and source drop at 350 mV | 4.8, 8.9 % | 14.6, 21.0 % | 7.2, 11.5 % | 9.3, 12.1 % |
+| band_filter and balun, N = 1 high | 142.6 mV | 72.4 mV | 90.8 mV | 111.1 mV |
+| band_filter and balun, N = 8 high | 256.3 mV | 132.5 mV | 169.0 mV | 194.3 mV |
+| band_filter and balun, ratio N = 1 | 1.88 | 1.89 | 1.89 | 1.89 |
+
+Every block works at every crossing: the ring starts within 4 ns, the enables settle at least 67 ps before window 1 opens, and the ratio stays within 1.4 to 2.4. One figure misses a limit. At ff with 85 C and 1.62 V the output chain gives 72.4 mV here, 70.3 mV with that case's own lobes and 68.9 mV in the whole macro, against 80 mV. There the sink lobe reaches 2.30 mA, because the unit switch gates reach 1.55 V and the pg_cascode sink runs 14.6 % low at 350 mV below vb. It stands in signoff/pending as crossing_ff_hot_low_supply, with the attempts of the third output chain. The follower loops keep 75.9 to 92.5 degrees of phase margin at these crossings (benches/loop.sp, doc/notes/balun-amplitude-third-attempt.md), and the lobe reference starts within 398 ns at each of them.
