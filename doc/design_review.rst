@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R13
      - Amplitude is a product of four absolute passives (R_pg, C_d, R_L, C_s): 0.59 between low and high res and cap, and 55 mV at ff.
      - serious
-     - Third attempt: half of each lobe current referenced to res_high_po through a beta multiplier with start-up, and the balun's source capacitor changed (doc/notes/balun-amplitude-third-attempt.md).
-     - amplitude_high at every corner and at ss, 85 C, 1.62 V; the crossings record.
+     - Third attempt: half of each lobe current referenced to res_high_po through a beta multiplier with start-up in pg_cascode, the lobe 1.3 times larger, and the balun's source capacitor made of two pfet_01v8 gate capacitors in series (doc/notes/balun-amplitude-third-attempt.md). Low res and cap now give 0.82 of high (was 0.59). This change of architecture was reviewed first (R18 to R24).
+     - amplitude_high at every corner and at ss, 85 C, 1.62 V; the crossings record. ``signoff sim signoff/hutch_pulse.toml tx`` (schematic): 132.1 mV at tt, 130.2 mV at ss and 90.9 mV at ff (lower of N = 1 and N = 8), 82.1 mV at ss, 85 C, 1.62 V. The crossing at ff, 85 C, 1.62 V gives 68.9 mV and is listed in signoff/pending.
    * - R14
      - The output chain pulls the N = 1 centre to 3.48 GHz at D = 110 ps, rests f_c on fixed poles that move 7.9 % with the res and cap corner, and puts N = 8 at 4.65 GHz against 4.00 GHz at N = 1.
      - moderate
@@ -115,10 +115,45 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R16
      - The flipped voltage followers are feedback loops with no loop-gain run.
      - serious
-     - benches/loop.sp breaks each follower loop and prints loop.phase_margin_deg, judged by the locked row balun_stability at every corner.
-     - balun_stability at tt, ss and ff.
+     - benches/loop.sp opens each follower loop between the level shift and the shunt gate (new balun ports hn and hp) and takes the return ratio by Middlebrook's double injection; it prints loop.phase_margin_deg once per loop, judged by the locked row balun_stability.
+     - balun_stability at tt, ss and ff: 80.6 and 81.2 degrees at tt, 80.1 and 80.8 at ss, 86.7 and 87.2 at ff; 75.9 to 92.5 degrees at the crossings (same deck in plain ngspice, schematic).
    * - R17
      - The output_chain crossings gave 55.1 mV at ff, 85 C, 1.62 V and 70.5 mV at ss with low res and cap, and neither was a row or a pending entry.
      - moderate
      - ``make record RECORD=crossings`` runs each block's shortest bench at the four crossings (doc/notes/crossings.md). The amplitude at the crossings is listed in signoff/pending where it is below 80 mV.
      - the crossings record.
+   * - R18
+     - Review of the third output chain: a sink lobe of 2.9 mA pulls bin down by about 332 mV, below what the pair sources at 0.25 V can follow, so the 1.3 step cannot be scaled from the second attempt's compressed 98 mV, and the high-to-low ratio is not supported.
+     - serious
+     - vr raised to 0.7 vdd, which lifts the pair sources; the step was then measured, not scaled.
+     - tx at tt (schematic): 132.1 mV against 98.4 mV before (1.34 times), ratio 2.06 to 2.11; at ss, 85 C, 1.62 V 82.1 mV at N = 8 (N = 1 97.7 mV), ratio within 1.4 to 2.4.
+   * - R19
+     - The start-up of the beta multiplier turns off only above about 0.3 V on the diode node, which sits at 0.23 to 0.30 V at ff and tt at 85 C, so it can stay on and add its current to half of the lobe.
+     - serious
+     - The start-up now senses nptat, a strong-inversion copy of the multiplier current, through a weak pull-down against two long pMOS pull-ups. The start-up device current after settling was not printed, so the case is not shown closed.
+     - benches/startup.sp (rows lobe_reference_start and lobe_reference_settle): the voltage across R_B settles at 72.8 mV at tt, 58.0 mV at ss and 87.0 mV at ff, within 119 to 398 ns at every corner and crossing. A run without the start-up to compare with is still to be made.
+   * - R20
+     - bias_ok judged I_B within 30 % of its tt value, which n V_T ln 8 / R_B leaves by 35 % at ff by design.
+     - moderate
+     - bias_ok judges the voltage across R_B within 40 to 130 mV, a window that holds the PTAT value at every corner (58 to 87 mV) and rejects a stuck or runaway reference.
+     - startup.bias_ok = 1 at tt, ss, ff and the crossings.
+   * - R21
+     - Gate-oxide C_s at ss, -40 C, 1.62 V has only 0.19 V of overdrive at rest, and one side swings with bin, so C_s can fall by up to 16 % at a lobe peak and the monocycle becomes asymmetric.
+     - moderate
+     - Not changed: the capacitors are 40 x 0.5 um each with their shared node at vdd through 29 kohm. The swing of the shared node and the half-cycle asymmetry were not printed.
+     - centre_frequency at ss; output_chain at ss gives f_c 3.39 GHz at D = 110 ps against 3.46 GHz at tt, so the shift is within the passive spread of the second attempt. Open as a measurement.
+   * - R22
+     - pg headroom is least at ss, 85 C, 1.62 V with high res, where a 393 mV lobe leaves 0.417 V for each stack.
+     - moderate
+     - Measured there rather than assumed: the lobe compresses to 2.08 mA (2.87 mA at tt), and the whole macro still meets 80 mV at N = 1 and N = 8.
+     - amplitude_high_ss_hot; pulse_burst and pulse_cascode at the crossings (doc/notes/crossings.md).
+   * - R23
+     - The plan's pass mark for the pair sources at ss, 85 C, 1.62 V was f_c of 3.0 GHz, below the row's 3.4 GHz.
+     - moderate
+     - The row centre_frequency_ss_hot judges 3.4 GHz; it is open because of the held-code drift (R8).
+     - centre_frequency_ss_hot.
+   * - R24
+     - A loop broken at the shunt gate with 1 kH and 1 F leaves the level shift unloaded by the shunt gate and overstates the margin.
+     - moderate
+     - The loop bench uses Middlebrook's double injection with a 0 V source at the break, which keeps both sides loaded; its formula was checked on a loop of known gain.
+     - balun_stability (figures under R16).
