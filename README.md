@@ -14,33 +14,36 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
  test, code[4:0] ─► dl_core ── ring_out ─► prescaler (2 x dfxbp_1) ─► div_out ─► counter (rtl/, off-macro)
 ```
 
-## Results at the typical corner
+## Results
 
-Schematic figures at tt, 27 C and 1.8 V with the trimmed code, from `signoff run signoff/hutch_pulse.toml` (the figures of the tx and trim benches, build/signoff/hutch_pulse/spec/table.md). Every figure below is schematic; nothing is extracted yet.
+Figures from the CI run on a clean clone of commit "Run the core bench on K over the code, add the start-up rows, and bring the pending list and README up to date" (23 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put back into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
 
-| Figure | At tt | Limit | Run |
-|---|---|---|---|
-| PAM symbols decoded wrong, N = 1 and N = 8 | 0 | 0 | signoff run, bench tx |
-| Trimmed code (search at 25 C, 1.8 V) | 14 | | signoff run, bench tx |
-| Centre frequency, N = 1 high | 4.00 GHz | 3.4 to 4.6 GHz | signoff run, bench tx |
-| Centre frequency, N = 8 | 4.65 GHz | (not a row) | signoff run, bench tx |
-| Amplitude, high, differential peak-to-peak, N = 1 / N = 8 | 98.4 / 169.7 mV | at least 80 mV (stretch 120 mV) | signoff run, bench tx |
-| Ratio of high to low, N = 1 / N = 8 | 2.01 / 2.09 | 1.4 to 2.4 | signoff run, bench tx |
-| -10 dB bandwidth, N = 1 / N = 8, and their ratio | 7.76 / 1.76 GHz, 0.227 | ratio at most 0.4 | signoff run, bench tx |
-| Supply power, N = 8, alternating data | 13.05 mW | at most 16 mW | signoff run, bench tx |
-| f_c at the picked code, 25 C, 1.8 V | 3.989 GHz | 3.76 to 4.24 GHz | signoff run, bench trim |
-| f_c at the picked code, 8 mismatch samples | 3.878 to 4.292 GHz (sample 5 misses) | 3.76 to 4.24 GHz | signoff run, bench trim |
-| f_c step to the neighbouring codes | 0.74 % | at most 3 % | signoff run, bench trim |
-| Ring start, codes 0 and 31 | 2.13 / 1.65 ns | at most 100 ns | signoff run, bench ring |
-| Cell delay D, code 0 to 31 (25 C) | 137.8 to 91.5 ps | | make record RECORD=codes |
-| Ring frequency, code 0 to 31 (25 C) | 383 to 571 MHz | | make record RECORD=codes |
-| K = f_c / f_ring, codes 11, 15, 19 (25 C) | 8.57, 7.88, 7.45 (mean 7.97) | | make calibrate |
+| Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
+|---|---|---|---|---|---|
+| Code picked by the search | 13 | 0 | 31 | 0 | |
+| PAM symbols decoded wrong, N = 1 and N = 8 | 0 | 0 | 0 | 0 | 0 |
+| Centre frequency, N = 1 high | 3.97 GHz | 3.18 GHz (missed) | 4.31 GHz | 3.15 GHz (missed) | 3.4 to 4.6 GHz |
+| Centre frequency, N = 8 (not a row) | 4.60 GHz | 2.69 GHz | 6.53 GHz | 2.94 GHz | |
+| Amplitude, high, N = 1 / N = 8 | 132.2 / 229.5 mV | 131.2 / 199.3 mV | 92.5 / 168.8 mV | 98.3 / 161.3 mV | at least 80 mV (stretch 120) |
+| Ratio of high to low, N = 1 / N = 8 | 2.06 / 2.11 | 2.05 / 2.11 | 1.78 / 2.04 | 2.16 / 2.09 | 1.4 to 2.4 |
+| -10 dB bandwidth ratio, N = 8 over N = 1 | 0.225 | 0.172 | 0.278 | 0.175 | at most 0.4 |
+| Supply power, N = 8, alternating data | 13.29 mW | 9.43 mW | 19.61 mW | 10.71 mW | at most 16 mW (tt only) |
+| f_c at the picked code, 25 C, 1.8 V | 3.967 GHz | 3.826 GHz | 4.006 GHz | | 3.76 to 4.24 GHz |
+| f_c step to the neighbouring codes | 0.68 % | 1.12 % | 0.34 % | | at most 3 % |
+| f_c at the picked code, 8 mismatch samples at tt | 3.864 to 4.318 GHz (sample 5 misses) | | | | 3.76 to 4.24 GHz |
+| Ring start, codes 0 and 31 | 1.67 / 2.15 ns | 4.86 / 6.46 ns | 1.33 / 1.71 ns | | at most 100 ns |
+| Phase margin of the two follower loops | 80.6 / 81.2 deg | 80.1 / 80.8 deg | 86.7 / 87.2 deg | | at least 45 deg |
+| Lobe reference start-up after the supply ramp | 218 ns | 398 ns | 157 ns | | at most 1000 ns |
 
-"signoff run" is `signoff run signoff/hutch_pulse.toml` of 23 December 2026 at tt, 27 C, 1.8 V unless a temperature is given; the records ran at 25 C and 1.8 V. At ss and ff the same run missed centre frequency (2.60 GHz at ss, 4.90 GHz at ff), trim accuracy (3.22 and 4.53 GHz) and, at ff, amplitude (55.4 mV); these stand in signoff/pending with their causes. The CI run in the table below ended SIGNOFF OPEN: everything that failed is on the pending list, and nothing is signed off.
+The centre frequency at ss misses because the code is held from 25 C and 1.8 V while most of the cell delay is not starved (doc/notes/dl_core-redesign.md); sample 5 misses because the b0 and b1 tap buffers and the starving masters move window 1 without moving the ring (doc/notes/mismatch-per-block.md). The trim takes K = f_c / f_ring as a function of the code (doc/notes/trim-k-over-code.md), because f_c falls as the code rises.
+
+The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (174 devices) and capacitance extraction, 176.4 by 81.0 um, with the planted layout fault caught by LVS. Its extracted ring runs at half the schematic frequency (177 MHz at tt and 151 MHz at ss at code 0, 25 C, 1.8 V), so trim_step on the core misses at ss (3.011 %), and the transmitter stays on the schematic core until the cell is sized for its wiring (doc/notes/dl_core-layout.md). Both stand in signoff/pending. The CI run ended SIGNOFF OPEN for hutch_pulse and SIGNOFF FAIL for hutch_pulse_core, whose trim_step miss was then listed in signoff/pending; nothing is signed off.
 
 ![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
 
-doc/pulses.png is made by `make plots` (hutch_pulse/plots.py), schematic, tt, 27 C, 1.8 V, at the code of its own search.
+doc/pulses.png is made by `make plots` (hutch_pulse/plots.py) with the first-cut output chain, schematic, tt, 27 C, 1.8 V, at the code of its own search; it has not been redrawn for the third output chain.
+
+![dl_core layout](doc/dl_core_layout.png)
 
 The figures at every corner, and every row that is not met yet, are in signoff/pending, which CI prints.
 
@@ -72,9 +75,11 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 
 | Run | Wall | CPU |
 |---|---|---|
-| one trim search: five runs of the search deck, tt, 25 C, 1.8 V (getrusage of its ngspice runs, other runs beside it) | 12.3 min | 581 s |
-| `signoff run signoff/hutch_pulse.toml` of 23 December 2026, before the ring-gate fault was added | 27.2 min | 172.5 min |
-| the whole CI: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" (pytest, then signoff run) | 25.9 min | 174.3 min |
+| one search step, code 15, tt, 25 C, 1.8 V, first-cut core: the deck before and after the savings, started together (doc/notes/search-deck-cost.md) | | 136.3 s and 41.3 s |
+| the whole CI before the savings: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" | 25.9 min | 174.3 min |
+| the whole CI after them, with the loop, start-up and core configuration added: .ci/run on a clean clone with an empty HOME, commit "Run the core bench on K over the code, add the start-up rows, and bring the pending list and README up to date" | 16.6 min | 79.7 min |
+
+The CPU time is 46 % of the earlier run on this machine, above the 40 % aimed at. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time, so at that rate the present CI would take about 255 CPU-minutes, about 32 minutes of wall time on 8 cores and about 128 minutes on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
@@ -89,6 +94,7 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block, the top level hutch_pulse and the prescaler |
+| layout/ | the Magic Tcl script that draws dl_core from the kit's device generators |
 | rtl/ | the counter (SystemVerilog) and its d_cosim wrapper |
 | benches/ | signoff's decks and scripts, the counter bench, and each block's own benches in blocks/ |
 | hutch_pulse/ | measurement, search and bench code (Python) |

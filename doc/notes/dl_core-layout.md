@@ -44,7 +44,7 @@ The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on th
 | ss | 31 | 225.2 MHz | 202.6 MHz | 0.471 % |
 | ff | 31 | 307.8 MHz | 275.3 MHz | 0.520 % |
 
-The row trim_step (at most 3 %) is met at every corner, but only at the end of the code range, since the target is out of reach.
+These figures came from a search on a constant K (7.9675), which sent the unreachable target to code 31. The trim now takes K over the code (doc/notes/trim-k-over-code.md), whose prediction falls with the code, so the same out-of-reach target now lands at the slow end: in the CI run on a clean clone the core bench picked code 1 at every corner and gave 2.984 % at tt, 3.011 % at ss and 2.899 % at ff (extracted), and trim_step misses at ss. It stands in signoff/pending until the cell is sized for its wiring.
 
 ## The extracted ring runs at half the schematic frequency
 
