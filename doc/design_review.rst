@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, and the plan was fixed before the first cut. A second review of the plan, again by reading only, raised five more cases (C1 to C5). The table keeps each finding, what we did about it, the test or run that covers it, and what the first cut measured. Every figure is schematic, from the run named in the last column.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, and the plan was fixed before the first cut. A second review of the plan, again by reading only, raised five more cases (C1 to C5). A review of the first cut raised R8 to R17, and the third output chain, a change of architecture (a reference in pg_cascode and a gate-oxide source capacitor in the balun), was reviewed from the specification and its changed plan alone before it landed, which raised R18 to R24 by arithmetic on the kit's model parameters. The table keeps each finding, what we did about it, the test or run that covers it, and what the first cut measured. Every figure is schematic unless marked extracted, from the run named in the last column.
 
 .. list-table::
    :header-rows: 1
