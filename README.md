@@ -37,7 +37,7 @@ Figures from the CI run on a clean clone of commit "Run the core bench on K over
 
 The centre frequency at ss misses because the code is held from 25 C and 1.8 V while most of the cell delay is not starved (doc/notes/dl_core-redesign.md); sample 5 misses because the b0 and b1 tap buffers and the starving masters move window 1 without moving the ring (doc/notes/mismatch-per-block.md). The trim takes K = f_c / f_ring as a function of the code (doc/notes/trim-k-over-code.md), because f_c falls as the code rises.
 
-The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (174 devices) and capacitance extraction, 176.4 by 81.0 um, with the planted layout fault caught by LVS. Its extracted ring runs at half the schematic frequency (177 MHz at tt and 151 MHz at ss at code 0, 25 C, 1.8 V), so trim_step on the core misses at ss (3.011 %), and the transmitter stays on the schematic core until the cell is sized for its wiring (doc/notes/dl_core-layout.md). Both stand in signoff/pending. The CI run ended SIGNOFF OPEN for hutch_pulse and SIGNOFF FAIL for hutch_pulse_core, whose trim_step miss was then listed in signoff/pending; nothing is signed off.
+The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (174 devices) and capacitance extraction, 176.4 by 81.0 um, with the planted layout fault caught by LVS. Its extracted ring runs at half the schematic frequency (177 MHz at tt and 151 MHz at ss at code 0, 25 C, 1.8 V), so trim_step on the core misses at ss (3.011 %), and the transmitter stays on the schematic core until the cell is sized for its wiring (doc/notes/dl_core-layout.md). Both stand in signoff/pending. That CI run ended SIGNOFF OPEN for hutch_pulse and SIGNOFF FAIL for hutch_pulse_core, whose trim_step miss was then listed in signoff/pending. The next CI run on a clean clone (commit "Record the CI run's figures over the corners, the drawn core and the CPU time") ended SIGNOFF OPEN for both, with the same figures and exit 0. Nothing is signed off.
 
 ![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
 
@@ -78,8 +78,9 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | one search step, code 15, tt, 25 C, 1.8 V, first-cut core: the deck before and after the savings, started together (doc/notes/search-deck-cost.md) | | 136.3 s and 41.3 s |
 | the whole CI before the savings: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" | 25.9 min | 174.3 min |
 | the whole CI after them, with the loop, start-up and core configuration added: .ci/run on a clean clone with an empty HOME, commit "Run the core bench on K over the code, add the start-up rows, and bring the pending list and README up to date" | 16.6 min | 79.7 min |
+| the same, commit "Record the CI run's figures over the corners, the drawn core and the CPU time" | 16.9 min | 82.8 min |
 
-The CPU time is 46 % of the earlier run on this machine, above the 40 % aimed at. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time, so at that rate the present CI would take about 255 CPU-minutes, about 32 minutes of wall time on 8 cores and about 128 minutes on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The CPU time is 46 to 48 % of the earlier run on this machine, above the 40 % aimed at. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time, so at that rate the present CI would take about 265 CPU-minutes, about 33 minutes of wall time on 8 cores and about 132 minutes on 2 cores, past the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
