@@ -37,9 +37,9 @@ def main(argv=None):
         for code in args.codes:
             ring, count = ring_frequency(setup, code)
             fc = trim.centre_frequency(setup, code)
-            table.append((code, round(float(fc * 1e9 / ring), 3)))
+            table.append((code, round(float(fc * 1e9 / ring), 3), round(float(ring / 1e6), 2)))
             print(f"{code:4d} {count:6d} {ring / 1e6:11.2f} {fc:7.4f} {table[-1][1]:.3f}", flush=True)
-        print(f"K_TABLE = {tuple(table)}  # schematic, tt, 25 C, 1.8 V")
+        print(f"K_TABLE = {tuple(table)}  # {'extracted' if args.core else 'schematic'}, tt, 25 C, 1.8 V")
     except (SimulationError, measure.MeasurementError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

@@ -9,24 +9,36 @@ BITS = 5
 PRESCALE = 4                 # ring_out to div_out
 TARGET_GHZ = 4.0
 
-# K = f_c / f_ring over the code at the typical corner, measured on the search
-# deck and the whole macro at the same codes by make calibrate (schematic
-# first-cut core with the third output chain, tt, 25 C, 1.8 V, run in three
-# lanes of three codes). K is taken against the code, not the count: window 1
-# grows with the starving current while the ring speeds up, so f_c falls as the
-# code rises, and at a given code K moves by a few percent between corners
-# where at a given count it moves by a fifth (doc/notes/trim-k-over-code.md).
-K_TABLE = ((0, 11.437), (4, 10.152), (8, 9.284), (12, 8.348), (16, 7.784), (20, 7.368),
-           (24, 7.122), (28, 6.835), (31, 6.607))
+# K = f_c / f_ring over the code at the typical corner, with the ring frequency
+# in MHz, measured on the search deck and the whole macro at the same codes by
+# make calibrate (schematic first-cut core with the third output chain, tt,
+# 25 C, 1.8 V). K is taken against the code, not the count, because at a given
+# code it moves by a few percent between corners where at a given count it
+# moves by a fifth (doc/notes/trim-k-over-code.md).
+K_TABLE = ((0, 11.437, 378.46), (4, 10.152, 417.28), (8, 9.284, 448.21), (12, 8.348, 478.38),
+           (16, 7.784, 501.92), (20, 7.368, 522.45), (24, 7.122, 533.46), (28, 6.835, 548.59),
+           (31, 6.607, 561.65))
 
 
 def k_at(code, table=None):
     """K at a code, linear between the calibrated codes and held beyond them."""
     table = K_TABLE if table is None else table
-    if not table or any(k <= 0 for _, k in table):
+    if not table or any(row[1] <= 0 for row in table):
         raise SimulationError("K is not set: run make calibrate")
-    codes, values = zip(*sorted(table))
-    return float(np.interp(code, codes, values))
+    rows = sorted(table)
+    return float(np.interp(code, [row[0] for row in rows], [row[1] for row in rows]))
+
+
+def fc_rises(table=None):
+    """Whether the calibrated f_c (K times the ring) rises with the code."""
+    table = K_TABLE if table is None else table
+    rows = sorted(table)
+    if len(rows) < 2 or any(len(row) != 3 or row[2] <= 0 for row in rows):
+        raise SimulationError("the K table needs the ring frequency at two codes or more: run make calibrate")
+    first, last = rows[0][1] * rows[0][2], rows[-1][1] * rows[-1][2]
+    if first == last:
+        raise SimulationError("the calibrated f_c does not move with the code")
+    return last > first
 
 
 def predicted_frequency(count, code, table=None):
@@ -83,14 +95,18 @@ def count(setup, code, temp=25, vdd=1.8, record=None):
 def search(setup, table=None, temp=25, vdd=1.8):
     """The production search at 25 C and 1.8 V; returns the code and the counts.
 
-    f_c falls as the code rises, so the search runs on the predicted lobe
-    period 1 / f_c, which rises with the code, against that of the target.
+    The search runs on the predicted f_c where it rises with the code, and on
+    the predicted lobe period 1 / f_c where f_c falls, so that its measure
+    always rises with the code.
     """
     counts = {}
+    rises = fc_rises(table)
 
-    def period(code):
+    def measure(code):
         counts[code] = count(setup, code, temp, vdd)
-        return 1 / predicted_frequency(counts[code], code, table)
+        frequency = predicted_frequency(counts[code], code, table)
+        return frequency if rises else 1 / frequency
 
-    code, _ = successive_approximation(period, 1 / (TARGET_GHZ * 1e9))
+    target = TARGET_GHZ * 1e9
+    code, _ = successive_approximation(measure, target if rises else 1 / target)
     return code, counts

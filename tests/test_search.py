@@ -59,6 +59,40 @@ def test_falling_frequency_is_searched_on_its_period():
     assert abs(frequency(code) / 4.0e9 - 1) < 0.006
 
 
+def test_direction_comes_from_the_calibrated_f_c():
+    # falling: K falls faster than the ring rises; rising: both rise
+    assert not search.fc_rises(((0, 12.0, 380.0), (31, 6.0, 560.0)))
+    assert search.fc_rises(((0, 6.0, 380.0), (31, 9.0, 560.0)))
+    assert search.fc_rises(((31, 9.0, 560.0), (0, 6.0, 380.0)))
+
+
+@pytest.mark.parametrize("table", [(), ((0, 8.0, 500.0),), ((0, 8.0), (31, 7.0)), ((0, 8.0, 500.0), (31, 7.0, 0.0)),
+                                   ((0, 8.0, 500.0), (31, 10.0, 400.0))])
+def test_a_table_that_gives_no_direction_fails(table):
+    with pytest.raises(SimulationError):
+        search.fc_rises(table)
+
+
+def test_search_follows_a_rising_f_c(monkeypatch):
+    # K rises from 7 to 9.9 and the ring by 4 counts a code: f_c rises
+    table = ((0, 7.0, 375.0), (31, 9.9, 765.0))
+    monkeypatch.setattr(search, "count", lambda setup, code, temp, vdd: 45 + 2 * code)
+    code, counts = search.search(None, table)
+    predicted = {c: search.predicted_frequency(n, c, table) for c, n in counts.items()}
+    assert len(counts) <= 6
+    assert all(abs(predicted[code] - 4e9) <= abs(f - 4e9) for f in predicted.values())
+    assert predicted[code] == pytest.approx(4e9, rel=0.03)
+
+
+def test_search_follows_a_falling_f_c(monkeypatch):
+    table = ((0, 11.4, 378.0), (31, 6.6, 562.0))
+    monkeypatch.setattr(search, "count", lambda setup, code, temp, vdd: 45 + code * 22 // 31)
+    code, counts = search.search(None, table)
+    predicted = {c: search.predicted_frequency(n, c, table) for c, n in counts.items()}
+    assert all(abs(predicted[code] - 4e9) <= abs(f - 4e9) for f in predicted.values())
+    assert predicted[code] == pytest.approx(4e9, rel=0.03)
+
+
 def test_unset_k_fails():
     with pytest.raises(SimulationError, match="K"):
         search.k_at(3, ())
