@@ -20,9 +20,10 @@ cw_pgp pgp vss 40f
 * MEASURE
 * The voltage across R_B is n V_T ln 8, about 73 mV at 27 C whatever the res corner. Settling is
 * counted from the start of the 100 ns supply ramp and ends where that voltage last rises through
-* 98 % of its final value.
+* 98 % of its final value. kick_ua is the drain current of the start-up device XMS1 averaged over
+* the last 500 ns, when it should be off, and kick_pct is that current against the multiplier's.
 .control
-save v(vdd) v(xcas.rbeta)
+save v(vdd) v(xcas.rbeta) @m.xcas.xms1.msky130_fd_pr__nfet_01v8[id] @m.xcas.xmb2.msky130_fd_pr__nfet_01v8[id]
 tran 1n 3u 0 2n
 let vfinal = v(xcas.rbeta)[length(v(xcas.rbeta))-1]
 let vlow = 0.98*vfinal
@@ -35,7 +36,13 @@ if ptat_mv > 40
     let bias_ok = 1
   end
 end
+meas tran kick avg @m.xcas.xms1.msky130_fd_pr__nfet_01v8[id] from=2.5u to=3u
+meas tran ibeta avg @m.xcas.xmb2.msky130_fd_pr__nfet_01v8[id] from=2.5u to=3u
+let kick_ua = 1e6*kick
+let kick_pct = 100*kick/ibeta
 echo "settle_ns = $&settle_ns"
+echo "kick_ua = $&kick_ua"
+echo "kick_pct = $&kick_pct"
 echo "ptat_mv = $&ptat_mv"
 echo "bias_ok = $&bias_ok"
 .endc

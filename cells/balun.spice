@@ -45,9 +45,10 @@ XRL2 vdd dp sky130_fd_pr__res_generic_po w=1.5 l=13
 * 58x the pMOS diode, 1.6 mA at tt because the sources sit at a lower Vsd than the diode
 XFN1 xn pref vdd vdd sky130_fd_pr__pfet_01v8 w=116.3 l=0.15 nf=12 ad=16.86 as=19.67 pd=119.8 ps=139.7
 XFP1 xp pref vdd vdd sky130_fd_pr__pfet_01v8 w=116.3 l=0.15 nf=12 ad=16.86 as=19.67 pd=119.8 ps=139.7
-* lvt follower at constant current
-XFN2 xn dn sn sn sky130_fd_pr__nfet_01v8_lvt w=25.3 l=0.15 nf=2 ad=3.668 as=7.337 pd=25.88 ps=51.76
-XFP2 xp dp sp sp sky130_fd_pr__nfet_01v8_lvt w=25.3 l=0.15 nf=2 ad=3.668 as=7.337 pd=25.88 ps=51.76
+* lvt follower at constant current. Its gain is gm/(gm + gds), so l = 0.25 keeps 5 % more of the
+* pair swing at ff and 85 C than l = 0.15.
+XFN2 xn dn sn sn sky130_fd_pr__nfet_01v8_lvt w=42.2 l=0.25 nf=2 ad=6.119 as=12.238 pd=42.78 ps=85.56
+XFP2 xp dp sp sp sky130_fd_pr__nfet_01v8_lvt w=42.2 l=0.25 nf=2 ad=6.119 as=12.238 pd=42.78 ps=85.56
 * shunt device, carries the follower current and the load current
 XFN3 sn hn vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04
 XFP3 sp hp vss vss sky130_fd_pr__nfet_01v8 w=65.1 l=0.15 nf=14 ad=9.439 as=10.79 pd=69.16 ps=79.04

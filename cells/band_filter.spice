@@ -5,9 +5,10 @@
 XRPG pg vb vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * VB DIVIDER
-* 3.1 kohm source at vdd/2, 145 uA
-XRB1 vdd vb vss sky130_fd_pr__res_high_po w=1 l=18
-XRB2 vb vss vss sky130_fd_pr__res_high_po w=1 l=18
+* vb at 0.57 vdd gives the sink lobe the larger share of the pg range at 1.62 V. The source is
+* about 0.75 kohm so that vb holds when the source lobes of a burst come out weaker than its sinks.
+XRB1 vdd vb vss sky130_fd_pr__res_high_po w=1 l=3.87
+XRB2 vb vss vss sky130_fd_pr__res_high_po w=1 l=5.13
 * 7.3 pF holds the droop under a 0.25 pC lobe to about 25 mV
 XCB1 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

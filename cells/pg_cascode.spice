@@ -23,8 +23,8 @@ XMS1 pbeta st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * MIRRORS
 XMM1 pmirror nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the pMOS diode
 XMM2 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode
-XMM3 casn pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=14.04 l=1 ad=4.072 as=4.072 pd=28.66 ps=28.66 $ 35 uA, fixed half of the sink lobe
-XMM5 casn pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58 $ 35 uA at tt, PTAT half of the sink lobe
+XMM3 casn pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32.29 l=1 ad=9.364 as=9.364 pd=65.16 ps=65.16 $ 80 uA, fixed half of the sink lobe
+XMM5 casn pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=56.35 l=2 ad=16.34 as=16.34 pd=113.3 ps=113.3 $ 80 uA at tt, PTAT half of the sink lobe
 XMM4 casp nref vss vss sky130_fd_pr__nfet_01v8 w=6.37 l=1 ad=1.847 as=1.847 pd=13.32 ps=13.32 $ 32 uA, fixed half of the source lobe
 XMM6 casp nptat vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=12.38 ps=12.38 $ 32 uA at tt, PTAT half of the source lobe
 
@@ -33,12 +33,24 @@ XMK1 pgn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMK2 pgp pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA matches the nMOS side
 
 * NMOS REPLICA
-XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at 1/50
-XMRN1 repn_1 vdd repn_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five in series copy the 10 um switch at 1/50
-XMRN2 repn_2 vdd repn_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
-XMRN3 repn_3 vdd repn_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
-XMRN4 repn_4 vdd repn_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
-XMRN5 repn_5 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch copy
+* Each replica device has exactly the finger width of the device it copies (the cascode 1.1 um,
+* the switch 5 um), so that both sit in the same model bin. A 1 um stack copying 5 um fingers let
+* the lobe fall from 52 to 41 times the replica current between tt and ff.
+XMRN casn casn repn_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one cascode finger, 1/28
+XMRN1 repn_1 vdd repn_2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fourteen in series copy the switch at 1/28
+XMRN2 repn_2 vdd repn_3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN3 repn_3 vdd repn_4 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN4 repn_4 vdd repn_5 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN5 repn_5 vdd repn_6 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN6 repn_6 vdd repn_7 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN7 repn_7 vdd repn_8 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN8 repn_8 vdd repn_9 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN9 repn_9 vdd repn_10 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN10 repn_10 vdd repn_11 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN11 repn_11 vdd repn_12 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN12 repn_12 vdd repn_13 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN13 repn_13 vdd repn_14 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRN14 repn_14 vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS REPLICA
 XMRP casp casp repp_1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ cascode at 1/50
@@ -49,7 +61,7 @@ XMRP4 repp_4 vss repp_5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMRP5 repp_5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch copy
 
 * CASCODES
-XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 15 fF on pg, in triode at the foot of a 2.9 mA lobe
+XMCN pg casn pgn vss sky130_fd_pr__nfet_01v8_lvt w=30.8 l=0.15 nf=28 ad=4.466 as=4.466 pd=38.92 ps=38.92 $ lvt lowers casn, which keeps XMM3 and XMM5 out of triode at 1.62 V
 XMCP pg casp pgp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 18 fF on pg, near triode at the top of a source lobe
 
 * DECOUPLING

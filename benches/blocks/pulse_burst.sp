@@ -10,7 +10,7 @@ pulse generator burst, clock buffer to pg
 .param dtap = 110p
 .param tpair = 43p
 .param tdata = 8n
-.param vb = {vdd/2}
+.param vb = {0.57*vdd}
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 pulse generator cascodes, lobe current against the pg level
 
 * PARAMETERS
-.param vb = {vdd/2}
+.param vb = {0.57*vdd}
 .param swing = 0.35
 
 * SUPPLIES
@@ -31,7 +31,7 @@ XCAS_B pgn_b pgp_b pg_source nref vdd vss pg_cascode
 .control
 op
 let vsup = v(vdd)
-let vmid = vsup/2
+let vmid = 0.57*vsup
 let lo = vmid - 0.35
 let hi = vmid + 0.35
 set vmid = $&vmid
