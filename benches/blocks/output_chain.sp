@@ -51,7 +51,7 @@ cpadn txn 0 300f
 
 * MEASURE
 .control
-save v(pg) v(bin) v(vr) v(txp) v(txn) i(vdd) i(vddb) v(vdd)
+save v(pg) v(bin) v(vr) v(txp) v(txn) i(vdd) i(vddb) v(vdd) v(xbalun.csmid) v(xbalun.sa) v(xbalun.sb)
 foreach n 1 8
   foreach h 1 0
     alterparam nlobes=$n
@@ -86,6 +86,22 @@ foreach n 1 8
     wrdata vdif_{$case}.txt vdif
     if $n = 1
       if $h = 1
+        * Gate-oxide C_s: the shared node csmid, the pair source that follows bin, and the
+        * half-cycle asymmetry of the monocycle (positive when the positive half is larger)
+        meas tran csmax max v(xbalun.csmid) from=0.3n to=2.5n
+        meas tran csmin min v(xbalun.csmid) from=0.3n to=2.5n
+        meas tran samax max v(xbalun.sa) from=0.3n to=2.5n
+        meas tran samin min v(xbalun.sa) from=0.3n to=2.5n
+        meas tran sarest find v(xbalun.sa) at=0.3n
+        let csmid_swing_mv = 1000*(csmax-csmin)
+        let source_swing_mv = 1000*(samax-samin)
+        let source_low_v = samin
+        let asymmetry_pct = 100*(outmax+outmin)/(outmax-outmin)
+        echo "csmid_swing_n1_high_mv = $&csmid_swing_mv"
+        echo "source_swing_n1_high_mv = $&source_swing_mv"
+        echo "source_rest_v = $&sarest"
+        echo "source_low_n1_high_v = $&source_low_v"
+        echo "half_cycle_asymmetry_n1_high_pct = $&asymmetry_pct"
         let pb=-v(vdd)*i(vddb)*1000
         let pf=-v(vdd)*i(vdd)*1000
         meas tran pbal avg pb from=0.1n to=0.35n
