@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Amplitude is a product of four absolute passives (R_pg, C_d, R_L, C_s): 0.59 between low and high res and cap, and 55 mV at ff.
      - serious
      - Third attempt: half of each lobe current referenced to res_high_po through a beta multiplier with start-up in pg_cascode, the lobe 1.3 times larger, and the balun's source capacitor made of two pfet_01v8 gate capacitors in series (doc/notes/balun-amplitude-third-attempt.md). Low res and cap now give 0.82 of high (was 0.59). This change of architecture was reviewed first (R18 to R24).
-     - amplitude_high at every corner and at ss, 85 C, 1.62 V; the crossings record. ``signoff sim signoff/hutch_pulse.toml tx`` (schematic): 132.1 mV at tt, 130.2 mV at ss and 90.9 mV at ff (lower of N = 1 and N = 8), 82.1 mV at ss, 85 C, 1.62 V. The crossing at ff, 85 C, 1.62 V gives 68.9 mV and is listed in signoff/pending.
+     - amplitude_high at every corner and at ss, 85 C, 1.62 V; the crossings record. ``signoff sim signoff/hutch_pulse.toml tx`` (schematic): 132.1 mV at tt, 130.2 mV at ss and 90.9 mV at ff (lower of N = 1 and N = 8), 82.1 mV at ss, 85 C, 1.62 V. The crossing at ff, 85 C, 1.62 V gave 68.9 mV; with the sink replica of R26 it gives 84.5 mV at N = 1 and 81.3 mV at N = 8 (tx deck at code 31, schematic).
    * - R14
      - The output chain pulls the N = 1 centre to 3.48 GHz at D = 110 ps, rests f_c on fixed poles that move 7.9 % with the res and cap corner, and puts N = 8 at 4.65 GHz against 4.00 GHz at N = 1.
      - moderate
@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R19
      - The start-up of the beta multiplier turns off only above about 0.3 V on the diode node, which sits at 0.23 to 0.30 V at ff and tt at 85 C, so it can stay on and add its current to half of the lobe.
      - serious
-     - The start-up now senses nptat, a strong-inversion copy of the multiplier current, through a weak pull-down against two long pMOS pull-ups. The start-up device current after settling was not printed, so the case is not shown closed.
-     - benches/startup.sp (rows lobe_reference_start and lobe_reference_settle): the voltage across R_B settles at 72.8 mV at tt, 58.0 mV at ss and 87.0 mV at ff, within 119 to 398 ns at every corner and crossing. A run without the start-up to compare with is still to be made.
+     - The start-up senses nptat, a strong-inversion copy of the multiplier current, through a weak pull-down against two long pMOS pull-ups. benches/startup.sp now prints the drain current of the start-up device XMS1 after settling (kick_ua) and against the multiplier current (kick_pct), judged by the project row lobe_reference_startup_off (at most 1 %).
+     - lobe_reference_start, lobe_reference_settle and lobe_reference_startup_off at tt, ss and ff. ``signoff sim signoff/hutch_pulse.toml startup`` (schematic): settled in 144, 340 and 122 ns, XMS1 carries 0.44 pA, 0.3 fA and 31 pA after settling, at most 9e-4 % of I_B at any corner or crossing (52 pA at ff, 85 C, 1.98 V, plain ngspice). A copy of pg_cascode without the start-up, run once outside CI on the same deck, stays at 0.17 mV or less across R_B at every corner and crossing (bias_ok 0), so the start-up is needed (doc/notes/balun-amplitude-third-attempt.md).
    * - R20
      - bias_ok judged I_B within 30 % of its tt value, which n V_T ln 8 / R_B leaves by 35 % at ff by design.
      - moderate
@@ -140,8 +140,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R21
      - Gate-oxide C_s at ss, -40 C, 1.62 V has only 0.19 V of overdrive at rest, and one side swings with bin, so C_s can fall by up to 16 % at a lobe peak and the monocycle becomes asymmetric.
      - moderate
-     - Not changed: the capacitors are 40 x 0.5 um each with their shared node at vdd through 29 kohm. The swing of the shared node and the half-cycle asymmetry were not printed.
-     - centre_frequency at ss; output_chain at ss gives f_c 3.39 GHz at D = 110 ps against 3.46 GHz at tt, so the shift is within the passive spread of the second attempt. Open as a measurement.
+     - Not changed: the measured margin is larger than the case assumed. The capacitors' channel, well and diffusion sit at csmid near vdd and their gates (the pair sources) rest at 0.26 to 0.60 V and stay below 0.65 V, so each keeps about 1 V or more across it. output_chain prints the csmid swing and the half-cycle asymmetry of the monocycle.
+     - output_chain at tt, ss, ff and the crossings (plain ngspice, schematic): csmid swings 81 to 108 mV, the asymmetry is -9.4 to 4.8 %, and a copy with a linear capacitor, run once outside CI, gives -8.4 to 5.6 %, so the gate oxide moves it by at most 1 point. Against the linear capacitor f_c moves by 0.4 % and the amplitude by 1 % between tt and ss (doc/notes/balun-amplitude-third-attempt.md).
    * - R22
      - pg headroom is least at ss, 85 C, 1.62 V with high res, where a 393 mV lobe leaves 0.417 V for each stack.
      - moderate
@@ -157,3 +157,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The loop bench uses Middlebrook's double injection with a 0 V source at the break, which keeps both sides loaded; its formula was checked on a loop of known gain.
      - balun_stability (figures under R16).
+   * - R25
+     - At ff, 85 C, 1.62 V and code 31 the taps come out at alternating intervals of 131 to 140 ps and 41 ps, so the source units of an N = 8 burst hardly fire, the sinks alone take charge out of pg, and vb (a 3 kohm source) droops by 0.1 to 0.4 V. The N = 8 burst there gave 62.6 mV.
+     - serious
+     - The output chain now tolerates it: vb comes from a 0.75 kohm divider at 0.57 vdd (about 0.5 mW more at tt). The alternating intervals come from the delay line and are not changed here.
+     - ``make tx CORNER=ff TEMP=85 VDD=1.62 N=8``; the tx deck at code 31 (schematic) gives 81.3 mV after the fix (doc/notes/sink-replica-bins.md).
+   * - R26
+     - The sink replica in pg_cascode used a stack of 1 um devices and a 0.6 um cascode to copy 5 um fingers, so its devices sat in other model bins, and the sink lobe fell from 52 to 41 times the replica current between tt and ff. This, not the switch gate drive, set the 2.30 mA lobe at ff, 85 C, 1.62 V.
+     - serious
+     - The replica now copies one finger of each device: fourteen 5 um switch copies in series and one 1.1 um lvt finger of a 28-finger lvt cascode, with about 80 uA a half. pulse_cascode tracks within 4 % over tt, ss, ff and the hot corners. With vb at 0.57 vdd and 0.25 um followers the crossing gives 84.5 mV at N = 1.
+     - amplitude_high at every corner; the crossings record; ``make tx CORNER=ff TEMP=85 VDD=1.62`` with N = 1 and N = 8 (doc/notes/sink-replica-bins.md).

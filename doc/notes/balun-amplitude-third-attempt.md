@@ -111,7 +111,37 @@ benches/startup.sp ramps vdd from 0 in 100 ns with pg_cascode and band_filter, a
 | ss, -40 C, 1.62 V, low res and cap | 379 | 59.0 mV | 1 |
 | ff, 85 C, 1.98 V, high res and cap | 119 | 86.0 mV | 1 |
 
-The deck prints startup.settle_ns and startup.bias_ok (1 when the voltage across R_B lies between 40 and 130 mV). It has no bench entry or row yet.
+The deck prints startup.settle_ns and startup.bias_ok (1 when the voltage across R_B lies between 40 and 130 mV).
+
+With the replica of doc/notes/sink-replica-bins.md the deck also prints the drain current of the start-up device XMS1, averaged over the last 500 ns of the 3 us run (kick_ua), and that current against the multiplier current in XMB2 (kick_pct). The project row lobe_reference_startup_off holds kick_pct at 1 % or less. We also ran a copy of pg_cascode with XMS1 to XMS4 taken out, once and outside CI, on the same deck. Both are plain ngspice, schematic (tt, ss and ff also through `signoff sim signoff/hutch_pulse.toml startup`, with the same figures).
+
+| Case | settle_ns | Voltage across R_B | XMS1 after settling | Against I_B | Without the start-up |
+|---|---|---|---|---|---|
+| tt | 144 | 72.8 mV | 0.44 pA | 8e-6 % | 0.006 mV, bias_ok 0 |
+| ss | 340 | 58.0 mV | 0.3 fA | 8e-9 % | 0.00002 mV, bias_ok 0 |
+| ff | 122 | 87.0 mV | 31 pA | 4e-4 % | 0.12 mV, bias_ok 0 |
+| ss, 85 C, 1.62 V, high res and cap | 322 | 83.6 mV | 3.5 pA | 6e-5 % | 0.05 mV, bias_ok 0 |
+| ss, -40 C, 1.98 V, high res and cap | 117 | 60.6 mV | 5 fA | 1e-7 % | 0.00006 mV, bias_ok 0 |
+| ff, 85 C, 1.62 V, low res and cap | 281 | 84.4 mV | 10 pA | 1e-4 % | 0.08 mV, bias_ok 0 |
+| ss, -40 C, 1.62 V, low res and cap | 357 | 59.0 mV | 0.3 fA | 5e-9 % | 0.00002 mV, bias_ok 0 |
+| ff, 85 C, 1.98 V, high res and cap | 119 | 86.0 mV | 52 pA | 9e-4 % | 0.17 mV, bias_ok 0 |
+
+The start-up device is off once the reference runs, by at least five decades against I_B, so it adds nothing to the lobe. Without it the multiplier stays in its zero-current state at every case, so the start-up is needed.
+
+### Gate-oxide C_s
+
+output_chain prints, for the N = 1 high pulse, the swing of the shared node csmid, the swing and lowest level of the pair source sa, and the half-cycle asymmetry of the monocycle, 100 (V+ - |V-|) / (V+ + |V-|). To see what the gate oxide itself does, a copy of the balun with a linear 168 fF capacitor in place of each gate-oxide capacitor ran on the same bench, once and outside CI. Both are plain ngspice, schematic, with the tt lobe of the bench and the chain of doc/notes/sink-replica-bins.md.
+
+| Case | csmid swing | sa rest, lowest | Asymmetry, gate oxide | Asymmetry, linear C | f_c, gate oxide / linear | Amplitude, gate oxide / linear |
+|---|---|---|---|---|---|---|
+| tt | 98 mV | 0.43, 0.29 V | 3.3 % | 3.9 % | 1.009 | 0.942 |
+| ss | 103 mV | 0.26, 0.11 V | 0.2 % | 1.1 % | 1.009 | 0.942 |
+| ff | 83 mV | 0.60, 0.48 V | 1.0 % | 1.7 % | 1.005 | 0.947 |
+| ss, 85 C, 1.62 V, high res and cap | 100 mV | 0.27, 0.12 V | -9.4 % | -8.4 % | 1.005 | 0.952 |
+| ss, -40 C, 1.62 V, low res and cap | 81 mV | 0.27, 0.15 V | 4.8 % | 5.6 % | 1.008 | 0.938 |
+| ff, 85 C, 1.98 V, high res and cap | 108 mV | 0.59, 0.42 V | -5.0 % | -4.3 % | 1.005 | 0.948 |
+
+The gate of each capacitor is its pair source, and its channel, well and diffusion sit at csmid, near vdd. sa stays below 0.65 V, so each capacitor keeps about 1 V or more across it at every case, well inside inversion. The asymmetry of the monocycle comes from the chain, and the gate oxide moves it by at most 1 point. Against a linear capacitor, f_c moves by 0.4 % and the amplitude by 1 % between tt and ss, so the circuit was not changed. The constant 6 % lower amplitude only says that the gate oxide holds less than 168 fF.
 
 ## What did not work
 
