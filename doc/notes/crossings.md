@@ -16,3 +16,19 @@ Before the corners count as closed, each block's shortest bench ran once at the 
 | band_filter and balun, ratio N = 1 | 1.88 | 1.89 | 1.89 | 1.89 |
 
 Every block works at every crossing: the ring starts within 4 ns, the enables settle at least 67 ps before window 1 opens, and the ratio stays within 1.4 to 2.4. One figure misses a limit. At ff with 85 C and 1.62 V the output chain gives 72.4 mV here, 70.3 mV with that case's own lobes and 68.9 mV in the whole macro, against 80 mV. There the sink lobe reaches 2.30 mA, because the unit switch gates reach 1.55 V and the pg_cascode sink runs 14.6 % low at 350 mV below vb. It stands in signoff/pending as crossing_ff_hot_low_supply, with the attempts of the third output chain. The follower loops keep 75.9 to 92.5 degrees of phase margin at these crossings (benches/loop.sp, doc/notes/balun-amplitude-third-attempt.md), and the lobe reference starts within 398 ns at each of them.
+
+## After the sink replica fix
+
+The output-chain blocks ran again at the crossings after the fix of doc/notes/sink-replica-bins.md (`python3 -m hutch_pulse.crossings --bench pulse_burst pulse_cascode output_chain`, schematic, outside CI). The other blocks are unchanged.
+
+| Block, figure | ss, -40 C, 1.98 V, high res and cap | ff, 85 C, 1.62 V, low res and cap | ss, -40 C, 1.62 V, low res and cap | ff, 85 C, 1.98 V, high res and cap |
+|---|---|---|---|---|
+| units, high lobe, N = 1 | 2.92 mA | 2.70 mA | 2.97 mA | 3.10 mA |
+| units, lobe ratio high to low, N = 1 | 1.89 | 2.03 | 2.19 | 1.76 |
+| demux, enable margin before window 1 (high, low) | 90, 99 ps | 79, 88 ps | 67, 80 ps | 93, 101 ps |
+| pg_cascode, sink and source drop at 350 mV | 4.4, 14.0 % | 9.7, 31.3 % | 4.2, 19.8 % | 5.3, 17.5 % |
+| band_filter and balun, N = 1 high | 145.6 mV | 76.0 mV | 92.8 mV | 117.3 mV |
+| band_filter and balun, N = 8 high | 269.5 mV | 143.5 mV | 180.1 mV | 208.9 mV |
+| band_filter and balun, ratio N = 1 | 1.88 | 1.89 | 1.89 | 1.89 |
+
+pulse_burst and pulse_cascode now bias pg at 0.57 vdd, as the filter does, so the source drop is taken 350 mV above a higher rest level and is larger than before. The band_filter and balun rows keep the bench's fixed lobe. In the whole macro the ff crossing gives 84.46 mV at N = 1 and 81.31 mV at N = 8 (`make tx CORNER=ff TEMP=85 VDD=1.62`, schematic, code 31), which meets 80 mV.

@@ -41,6 +41,8 @@ Whole macro on the tx deck, schematic, at the codes that the search picked in th
 | ss, 85 C, 1.62 V | 98.3, 161.3 mV | 109.9, 165.5 mV | 2.22, 2.06 | 3.181 GHz | 0.180 | 11.24 mW |
 | ff, 85 C, 1.62 V (crossing) | 69.2, 62.6 mV | 84.5, 81.3 mV | 2.09, 2.06 | 3.487 GHz | 0.308 | 12.89 mW |
 
+`make tx CORNER=ff TEMP=85 VDD=1.62` with N = 1 and N = 8 (schematic, the search picked code 31 from counts 67 to 76) confirms the crossing: 84.46 mV and 81.31 mV, ratio 2.093 and 2.060, no symbol error, f_c 3.487 GHz at N = 1. It meets 80 mV and was taken off the pending list.
+
 The trim check at 25 C and 1.8 V moves the other way from its limit: f_c at ss, code 0, is 3.880 GHz (3.829 GHz before) and at ff, code 31, 4.052 GHz (4.011 GHz before), tx deck, schematic. The follower loops keep 73.3 and 74.1 degrees at tt, 72.6 and 73.5 at ss and 79.3 and 80.0 at ff (`signoff sim signoff/hutch_pulse.toml loop`, schematic; 80.6 to 87.2 before).
 
 ## Attempts
