@@ -59,9 +59,10 @@ tx: setup counter
 trim: setup counter
 	$(PYTHON) -m hutch_pulse.trim --corner $(CORNER)
 
-# CORE=build/extracted/dl_core.spice calibrates on the extracted core
+# K over the code at one process corner (CORNER=ss, tt or ff); CORE=build/extracted/dl_core.spice
+# calibrates on the extracted core
 calibrate: setup counter
-	$(PYTHON) -m hutch_pulse.calibrate $(if $(CORE),--core $(CORE))
+	$(PYTHON) -m hutch_pulse.calibrate --corner $(CORNER) $(if $(CORE),--core $(CORE))
 
 # RECORDED RUNS
 # RECORD is codes, windows, drift, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the

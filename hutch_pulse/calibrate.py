@@ -1,4 +1,4 @@
-"""Measures K = f_c / f_ring over the code on the typical corner at 25 C and 1.8 V."""
+"""Measures K = f_c / f_ring over the code on one process corner at 25 C and 1.8 V."""
 
 import argparse
 import sys
@@ -26,11 +26,12 @@ def ring_frequency(setup, code):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, nargs="+", default=[0, 4, 8, 12, 16, 20, 24, 28, 31])
+    parser.add_argument("--corner", default="tt", choices=["ss", "tt", "ff"])
     parser.add_argument("--folder", default=str(ROOT / "build" / "calibrate"))
     parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
     args = parser.parse_args(argv)
     try:
-        setup = Setup.standalone("tt", trim.TEMP, trim.VDD, Path(args.folder), args.core)
+        setup = Setup.standalone(args.corner, trim.TEMP, trim.VDD, Path(args.folder) / args.corner, args.core)
         print(f"dl_core: {args.core or 'schematic'}")
         table = []
         print("code  count  f_ring_mhz  fc_ghz  K")
@@ -39,7 +40,7 @@ def main(argv=None):
             fc = trim.centre_frequency(setup, code)
             table.append((code, round(float(fc * 1e9 / ring), 3), round(float(ring / 1e6), 2)))
             print(f"{code:4d} {count:6d} {ring / 1e6:11.2f} {fc:7.4f} {table[-1][1]:.3f}", flush=True)
-        print(f"K_TABLE = {tuple(table)}  # {'extracted' if args.core else 'schematic'}, tt, 25 C, 1.8 V")
+        print(f'"{args.corner}": {tuple(table)},  # {"extracted" if args.core else "schematic"}, 25 C, 1.8 V')
     except (SimulationError, measure.MeasurementError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

@@ -79,12 +79,12 @@ def step(setup, vdd):
 
     def measure(code):
         frequencies[code] = ring_mhz(setup, code, vdd)
-        predicted = search.k_at(code) * frequencies[code] * 1e6
+        predicted = search.k_at(code, frequencies[code] * 1e6) * frequencies[code] * 1e6
         return predicted if rises else 1 / predicted
 
     target = search.TARGET_GHZ * 1e9
     pick, _ = search.successive_approximation(measure, target if rises else 1 / target)
-    target = search.TARGET_GHZ * 1e3 / search.k_at(pick)
+    target = search.TARGET_GHZ * 1e3 / search.k_at(pick, frequencies[pick] * 1e6)
     for code in (pick - 1, pick + 1):
         if 0 <= code < 1 << search.BITS and code not in frequencies:
             frequencies[code] = ring_mhz(setup, code, vdd)

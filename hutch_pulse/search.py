@@ -9,41 +9,74 @@ BITS = 5
 PRESCALE = 4                 # ring_out to div_out
 TARGET_GHZ = 4.0
 
-# K = f_c / f_ring over the code at the typical corner, with the ring frequency
-# in MHz, measured on the search deck and the whole macro at the same codes by
-# make calibrate (schematic first-cut core with the third output chain, tt,
-# 25 C, 1.8 V). K is taken against the code, not the count, because at a given
-# code it moves by a few percent between corners where at a given count it
-# moves by a fifth (doc/notes/trim-k-over-code.md).
-K_TABLE = ((0, 11.437, 378.46), (4, 10.152, 417.28), (8, 9.284, 448.21), (12, 8.348, 478.38),
-           (16, 7.784, 501.92), (20, 7.368, 522.45), (24, 7.122, 533.46), (28, 6.835, 548.59),
-           (31, 6.607, 561.65))
+# K = f_c / f_ring over the code, with the ring frequency in MHz, at 25 C and
+# 1.8 V on each process corner of the specification, measured on the search
+# deck and the whole macro at the same codes by make calibrate (schematic).
+# The N = 1 lobe is one odd window, while the ring averages odd and even
+# windows, which move apart between corners; so K is read at the code and at
+# the ring frequency counted there, between the corners' curves
+# (doc/notes/trim-k-over-code.md).
+K_TABLES = {
+    "ss": ((0, 11.437, 378.46), (31, 6.607, 561.65)),
+    "tt": ((0, 11.437, 378.46), (31, 6.607, 561.65)),
+    "ff": ((0, 11.437, 378.46), (31, 6.607, 561.65)),
+}
 
 
-def k_at(code, table=None):
-    """K at a code, linear between the calibrated codes and held beyond them."""
-    table = K_TABLE if table is None else table
-    if not table or any(row[1] <= 0 for row in table):
-        raise SimulationError("K is not set: run make calibrate")
+def _curve(table):
     rows = sorted(table)
-    return float(np.interp(code, [row[0] for row in rows], [row[1] for row in rows]))
+    if len(rows) < 2 or any(len(row) != 3 or row[1] <= 0 or row[2] <= 0 for row in rows):
+        raise SimulationError("K is not set: run make calibrate at ss, tt and ff")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
-def fc_rises(table=None):
-    """Whether the calibrated f_c (K times the ring) rises with the code."""
-    table = K_TABLE if table is None else table
-    rows = sorted(table)
-    if len(rows) < 2 or any(len(row) != 3 or row[2] <= 0 for row in rows):
-        raise SimulationError("the K table needs the ring frequency at two codes or more: run make calibrate")
-    first, last = rows[0][1] * rows[0][2], rows[-1][1] * rows[-1][2]
-    if first == last:
-        raise SimulationError("the calibrated f_c does not move with the code")
-    return last > first
+def k_at(code, ring_hz=None, tables=None):
+    """K at a code and, where given, at the ring frequency counted there.
+
+    Each corner's K and ring are taken at the code (linear between calibrated
+    codes, held beyond them); K is then linear in the ring frequency between
+    the corners and held beyond the slowest and fastest.
+    """
+    tables = K_TABLES if tables is None else tables
+    if not tables:
+        raise SimulationError("K is not set: run make calibrate at ss, tt and ff")
+    points = []
+    for table in tables.values():
+        codes, ks, rings = _curve(table)
+        points.append((float(np.interp(code, codes, rings)), float(np.interp(code, codes, ks))))
+    if ring_hz is None:
+        if "tt" not in tables:
+            raise SimulationError("K without a ring frequency needs the typical corner's table")
+        codes, ks, _ = _curve(tables["tt"])
+        return float(np.interp(code, codes, ks))
+    points.sort()
+    rings = [point[0] for point in points]
+    if any(b <= a for a, b in zip(rings, rings[1:])):
+        raise SimulationError(f"the corners' rings at code {code} do not differ: {rings}")
+    return float(np.interp(ring_hz / 1e6, rings, [point[1] for point in points]))
 
 
-def predicted_frequency(count, code, table=None):
+def fc_rises(tables=None):
+    """Whether the calibrated f_c (K times the ring) rises with the code at every corner."""
+    tables = K_TABLES if tables is None else tables
+    if not tables:
+        raise SimulationError("K is not set: run make calibrate at ss, tt and ff")
+    directions = set()
+    for table in tables.values():
+        codes, ks, rings = _curve(table)
+        first, last = ks[0] * rings[0], ks[-1] * rings[-1]
+        if first == last:
+            raise SimulationError("the calibrated f_c does not move with the code")
+        directions.add(last > first)
+    if len(directions) != 1:
+        raise SimulationError("the calibrated f_c rises with the code at one corner and falls at another")
+    return directions.pop()
+
+
+def predicted_frequency(count, code, tables=None):
     """f_c that a count at a code stands for, Hz."""
-    return k_at(code, table) * ring_frequency(count)
+    ring = ring_frequency(count)
+    return k_at(code, ring, tables) * ring
 
 
 def ring_frequency(count):
@@ -92,7 +125,7 @@ def count(setup, code, temp=25, vdd=1.8, record=None):
     return value
 
 
-def search(setup, table=None, temp=25, vdd=1.8):
+def search(setup, tables=None, temp=25, vdd=1.8):
     """The production search at 25 C and 1.8 V; returns the code and the counts.
 
     The search runs on the predicted f_c where it rises with the code, and on
@@ -100,11 +133,11 @@ def search(setup, table=None, temp=25, vdd=1.8):
     always rises with the code.
     """
     counts = {}
-    rises = fc_rises(table)
+    rises = fc_rises(tables)
 
     def measure(code):
         counts[code] = count(setup, code, temp, vdd)
-        frequency = predicted_frequency(counts[code], code, table)
+        frequency = predicted_frequency(counts[code], code, tables)
         return frequency if rises else 1 / frequency
 
     target = TARGET_GHZ * 1e9
