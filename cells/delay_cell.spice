@@ -1,4 +1,4 @@
-.subckt delay_cell in out vbn vbp vdd vss
+.subckt delay_cell in out tap vbn vbp vdd vss
 
 * STARVED INVERTER
 * 5 times the master, 0.4 mA at the 4 GHz code, 5.4 mV sigma Vt (1.6 %)
@@ -12,14 +12,14 @@ XM4 rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd
 
 * PLAIN INVERTER
 * weak pull-up sets the falling-output delay
-XM5 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 tap stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives the pseudo-nMOS gate
-XM6 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XM6 tap stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 
 * PSEUDO-NMOS INVERTER
 * 1.3 times the master, 0.11 mA static while low
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low level near 50 mV against the load
-XM8 out stage2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM8 out tap vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 .ends delay_cell

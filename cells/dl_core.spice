@@ -54,14 +54,14 @@ XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * DELAY LINE
-XCELL1 t0 t1 vbn vbp vdd vss delay_cell
-XCELL2 t1 t2 vbn vbp vdd vss delay_cell
-XCELL3 t2 t3 vbn vbp vdd vss delay_cell
-XCELL4 t3 t4 vbn vbp vdd vss delay_cell
-XCELL5 t4 t5 vbn vbp vdd vss delay_cell
-XCELL6 t5 t6 vbn vbp vdd vss delay_cell
-XCELL7 t6 t7 vbn vbp vdd vss delay_cell
-XCELL8 t7 t8 vbn vbp vdd vss delay_cell
+XCELL1 t0 t1 s1 vbn vbp vdd vss delay_cell
+XCELL2 t1 t2 s2 vbn vbp vdd vss delay_cell
+XCELL3 t2 t3 s3 vbn vbp vdd vss delay_cell
+XCELL4 t3 t4 s4 vbn vbp vdd vss delay_cell
+XCELL5 t4 t5 s5 vbn vbp vdd vss delay_cell
+XCELL6 t5 t6 s6 vbn vbp vdd vss delay_cell
+XCELL7 t6 t7 s7 vbn vbp vdd vss delay_cell
+XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
@@ -72,89 +72,71 @@ XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 
 
 * TAP BUFFERS
 * light load on the tap
-XM30 tap0_1 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM31 tap0_1 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * fanout about 3
 XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * fanout about 3.1
-XM34 tap0_3 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM35 tap0_3 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+XM34 b0 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 * 35 ps edges into 150 fF
-XM36 b0 tap0_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM37 b0 tap0_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 
-XM38 tap1_1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM39 tap1_1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM42 tap1_3 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM43 tap1_3 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM44 b1 tap1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM45 b1 tap1_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM42 b1 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM46 tap2_1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM47 tap2_1 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM50 tap2_3 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM51 tap2_3 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM52 b2 tap2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM53 b2 tap2_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM50 b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM54 tap3_1 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM55 tap3_1 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM58 tap3_3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM59 tap3_3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM60 b3 tap3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM61 b3 tap3_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM58 b3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM62 tap4_1 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM63 tap4_1 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM66 tap4_3 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM67 tap4_3 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM68 b4 tap4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM69 b4 tap4_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM66 b4 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM70 tap5_1 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM71 tap5_1 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM74 tap5_3 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM75 tap5_3 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM76 b5 tap5_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM77 b5 tap5_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM74 b5 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM78 tap6_1 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM79 tap6_1 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM82 tap6_3 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM83 tap6_3 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM84 b6 tap6_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM85 b6 tap6_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM82 b6 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM86 tap7_1 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM87 tap7_1 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM90 tap7_3 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM91 tap7_3 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM92 b7 tap7_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM93 b7 tap7_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM90 b7 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
-XM94 tap8_1 t8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM95 tap8_1 t8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM98 tap8_3 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM99 tap8_3 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM100 b8 tap8_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM101 b8 tap8_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM98 b8 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
+XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
 * END DUMMIES
 * b0 and b8 drive one unit each, so each gets the load of one more unit
