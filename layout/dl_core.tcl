@@ -12,7 +12,7 @@ set size(cell_pull_n)    {1.25 0.15 1}
 
 set size(ref_res)        {1 2}
 set size(ref_diode)      {4 1 1}
-set size(base)           {12 1 16}
+set size(base)           {24 1 32}
 set size(dac_mirror)     {{0.75 1 1} {1.5 1 2} {3 1 4} {6 1 8} {12 1 16}}
 set size(dac_switch)     {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
 set size(master_p)       {1.56 0.15 1}
@@ -35,11 +35,12 @@ set size(added_input_n)  {0.85 0.15 1}
 set size(added_starve_n) {2.5 0.15 1}
 
 # one {p n} pair a stage, input first
-set size(tap_stages)     {{{1.09 0.15 1} {0.6 0.15 1}}
-                          {{5.04 0.15 1} {1.8 0.15 1}}
-                          {{15.68 0.15 2} {5.6 0.15 2}}
-                          {{50.4 0.15 4} {18 0.15 4}}}
-set size(end_dummy_cap)  {6.1 6.1}
+set size(tap_stages)     {{{1.2 0.15 1} {0.5 0.15 1}}
+                          {{3 0.15 1} {1.2 0.15 1}}
+                          {{8 0.15 2} {3.2 0.15 2}}}
+# the tap inverters of a source unit (b0) and of a sink unit (b8)
+set size(end_dummy_0)    {{10 0.15 2} {4 0.15 2}}
+set size(end_dummy_8)    {{3 0.15 1} {2 0.15 1}}
 
 set size(nand_p)         {1 0.15 1}
 set size(nand_n)         {0.84 0.15 1}
@@ -534,6 +535,13 @@ for {set k 0} {$k <= 8} {incr k} {
     }
 }
 
+# end dummies on b0 and b8
+foreach k {0 8} {
+    lassign $size(end_dummy_$k) sp sn
+    device end${k}_p p $sp
+    device end${k}_n n $sn
+}
+
 # ROW C: reference, base mirror, DAC, masters
 device ref_diode n $size(ref_diode)
 set base_unit [list [expr {[lindex $size(base) 0] / double([lindex $size(base) 2])}] [lindex $size(base) 1] 1]
@@ -713,6 +721,7 @@ row_columns A $columns_a
 set ta(vbn) 0
 set ta(jog) 1
 set ta(test_n) 2
+set ta(tap) 2
 set ta(line_in) 3
 set ta(link) 3
 set ta(ring_back) 4
@@ -759,25 +768,27 @@ strips t0_pull_n a rail
 via2 [gate t0_load_p [track A $ta(vbp)]] [track A $ta(vbp)]
 set xv [gate t0_pull_n $yj]
 hwire metal2 $xdrive $xv $yj 0.13
-set xout [lindex [strips t0_load_p b $yj] 0]
-strips t0_pull_n b $yj
+set xlink [lindex [strips t0_load_p b [track A $ta(link)]] 0]
+strips t0_pull_n b [track A $ta(link)]
+via2 $xlink [track A $ta(link)]
 
-# first tap stage: the tap in on the jog track, on to the next cell on
-# metal3, and the buffered tap up to row B on metal4
-proc tap_stage {p n xout} {
+# First tap stage: its gate meets the plain-inverter node on metal3 along the
+# tap track, and its output rises on metal4 to row B. The output leaves on the
+# jog track, which the plain node has left by then.
+proc tap_stage {p n xplain} {
     global yj taps ta
-    hwire metal2 $xout [gate_tap $p A $ta(jog)] $yj 0.13
+    via2 $xplain [track A $ta(tap)]
+    set xg [gate_tap $p A $ta(tap)]
+    via2 $xg [track A $ta(tap)]
+    hwire metal3 $xplain $xg [track A $ta(tap)] 0.17
     set xd [inverter $p $n A $ta(jog)]
-    set xlink [gate_tap $p A $ta(link)]
-    via2 $xlink [track A $ta(link)]
     set xr [expr {$xd + 0.7}]
     hwire metal2 $xd $xr $yj 0.13
     stack123 $xr $yj
     lappend taps $xr
-    return $xlink
 }
 set taps {}
-set xlink [tap_stage tap0_0_p tap0_0_n $xout]
+tap_stage tap0_0_p tap0_0_n $xdrive
 
 # delay cells
 foreach c $cellnames {
@@ -811,9 +822,10 @@ foreach c $cellnames {
     strips $m8 a rail
     via2 [gate $m7 [track A $ta(vbp)]] [track A $ta(vbp)]
     hwire metal2 $x2 [gate $m8 $yj] $yj 0.13
-    set xout [lindex [strips $m7 b $yj] 0]
-    strips $m8 b $yj
-    set xlink [tap_stage $tap_p $tap_n $xout]
+    set xlink [lindex [strips $m7 b [track A $ta(link)]] 0]
+    strips $m8 b [track A $ta(link)]
+    via2 $xlink [track A $ta(link)]
+    tap_stage $tap_p $tap_n $x2
 }
 
 # added stage closes the ring
@@ -872,6 +884,9 @@ for {set k 0} {$k <= 8} {incr k} {
             lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n]
         }
     }
+    if {$k == 0 || $k == 8} {
+        lappend columns_b [list end${k}_p end${k}_n]
+    }
 }
 row_columns B $columns_b
 set tb(jog) 0
@@ -898,6 +913,10 @@ for {set k 0} {$k <= 8} {incr k} {
     }
     pin b$k metal2 $xd $ybj
     lappend buffer_out $xd
+    if {$k == 0 || $k == 8} {
+        hwire metal2 $xd [gate_tap end${k}_p B $tb(jog)] $ybj 0.13
+        inverter end${k}_p end${k}_n B $tb(load)
+    }
 }
 
 
@@ -992,41 +1011,13 @@ foreach t [array names trunk] {
 pin nref metal3 [lindex [lsort -real $trunk($tr(nref))] 0] [track C $tr(nref)]
 
 
-# END DUMMY CAPACITORS on b0 and b8
-units default
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w [lindex $size(end_dummy_cap) 0] l [lindex $size(end_dummy_cap) 1]]
-units microns
-load $cap_cell
-select top cell
-box values {*}[box values]
-select clear
-select area metal3
-set cap_plate [select bbox]
-select clear
-load dl_core
-units microns
-snap internal
-
-set y_cap_band [expr {$rowinfo(B,vdd) + 2 * $rail_width + 0.8}]
-set cap_y [expr {$y_cap_band + 2.0 - [lindex $cap_plate 1]}]
-foreach k {0 8} {
-    set xd [lindex $buffer_out $k]
-    set cx [expr {$xd + 1.2}]
-    getcell $cap_cell child 0 0 parent [snap5 $cx] [snap5 $cap_y]
-    via2 $xd $ybl
-    via3 $xd $ybl
-    vwire metal4 $xd $ybl [expr {$cap_y}] 0.17
-    set xb [expr {$cx + [lindex $cap_plate 2] - 0.6}]
-    vwire metal3 $xb [expr {$cap_y + [lindex $cap_plate 1] + 0.2}] $y_cap_band 0.2
-    stack12 $xb $y_cap_band
-    if {$k == 8} {
-        # b8 also feeds the prescaler tap in row A
-        vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
-        via3 $xd [track A $ta(test_n)]
-        hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
-    }
-}
+# b8 also feeds the prescaler tap in row A
+set xd [lindex $buffer_out 8]
+via2 $xd $ybl
+via3 $xd $ybl
+vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
+via3 $xd [track A $ta(test_n)]
+hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
 
 
 # SUPPLIES
@@ -1035,7 +1026,7 @@ set x_vss_strap 1.5
 set x_vdd_strap $rowinfo(vdd_strap_left)
 set x_right [expr {max($rowinfo(A,x1), $rowinfo(B,x1), $rowinfo(C,x1))}]
 set ybottom [expr {$rowinfo(C,vss) - $rail_width}]
-set ytop [expr {$y_cap_band + 0.3}]
+set ytop [expr {$rowinfo(B,vdd) + $rail_width}]
 rect metal2 [expr {$x_vss_strap - 0.5}] $ybottom [expr {$x_vss_strap + 0.5}] $ytop
 rect metal2 [expr {$x_vdd_strap - 0.4}] $ybottom [expr {$x_vdd_strap + 0.4}] $ytop
 foreach row {A B C} {
@@ -1046,8 +1037,6 @@ foreach row {A B C} {
     via1 $x_vss_strap [expr {$yvss - 0.2}]
     via1 $x_vdd_strap [expr {$yvdd + 0.2}]
 }
-rect metal1 [expr {$x_vss_strap - 0.5}] [expr {$y_cap_band - 0.3}] $x_right [expr {$y_cap_band + 0.3}]
-via1 $x_vss_strap $y_cap_band
 pin vss metal2 $x_vss_strap [expr {$ybottom + 0.5}]
 pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
 
@@ -1057,7 +1046,7 @@ pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
 set ring_x0 [expr {$x_vss_strap - 1.5}]
 set ring_y0 [expr {$ybottom - 1.2}]
 set ring_x1 [expr {$x_right + 3.0}]
-set ring_y1 [expr {$cap_y + [lindex $cap_plate 3] + 1.5}]
+set ring_y1 [expr {$ytop + 1.2}]
 box values [snap5 $ring_x0] [snap5 $ring_y0] [snap5 $ring_x1] [snap5 $ring_y1]
 sky130::subconn_guard_draw
 foreach {xa ya xb yb} [list $ring_x0 $ring_y0 $ring_x1 $ring_y0  $ring_x0 $ring_y1 $ring_x1 $ring_y1 \
