@@ -87,15 +87,18 @@ DRIFT_POINTS = {
 }
 
 
-def sweep_deck(header, codes):
-    """dl_core_sweep with the model header in front and the codes in its loop."""
+def sweep_deck(header, codes, core=None):
+    """dl_core_sweep with the model header in front and the codes in its loop.
+
+    core is an extracted netlist of dl_core, run in place of the schematic.
+    """
     text = SWEEP_BENCH.read_text()
     loop = re.search(r"^foreach value [0-9 ]+$", text, re.M)
     if not loop:
         raise SimulationError(f"{SWEEP_BENCH} has no code loop")
     title, body = text.split("\n", 1)
     body = body.replace(loop.group(0), "foreach value " + " ".join(str(code) for code in codes))
-    return f"{title}\n{header}\n{project_cells()}\n{body}"
+    return f"{title}\n{header}\n{project_cells(core)}\n{body}"
 
 
 def read_sweep(log, codes):
@@ -114,29 +117,29 @@ def read_sweep(log, codes):
     return rows
 
 
-def sweep_at(folder, process, temp, vdd, res, cap, codes, name):
-    log = run(sweep_deck(kit_header(process, res, cap, temp, vdd), codes), folder, name)
+def sweep_at(folder, process, temp, vdd, res, cap, codes, name, core=None):
+    log = run(sweep_deck(kit_header(process, res, cap, temp, vdd), codes, core), folder, name)
     return read_sweep(log, codes)
 
 
-def windows(name, folder, codes):
+def windows(name, folder, codes, core=None):
     settings = CORNERS[name]
     rows = sweep_at(folder, settings["process"], trim.TEMP, trim.VDD, settings["res"], settings["cap"],
-                    codes, "windows")
+                    codes, "windows", core)
     print("code  D_ps  window1_ps  window2_ps  window1/D  departure_pct  f_ring_mhz")
     for row in rows:
         print(f"{int(row['code']):4d} {row['d_ps']:6.1f} {row['window1_ps']:10.1f} {row['window2_ps']:10.1f} "
               f"{row['window1_ps'] / row['d_ps']:9.3f} {row['departure_pct']:13.1f} {row['ring_mhz']:11.1f}")
 
 
-def drift(name, folder, codes):
+def drift(name, folder, codes, core=None):
     settings = CORNERS[name]
     reference = sweep_at(folder, settings["process"], trim.TEMP, trim.VDD, settings["res"], settings["cap"],
-                         codes, "drift_reference")
+                         codes, "drift_reference", core)
     print(f"held codes {' '.join(str(code) for code in codes)}, reference {trim.TEMP} C and {trim.VDD} V")
     print("temp  vdd   res   cap   code  D_ps  D_drift_pct  window1_ps  window1_drift_pct  window1/D")
     for temp, vdd, res, cap in DRIFT_POINTS[settings["process"]]:
-        rows = sweep_at(folder, settings["process"], temp, vdd, res, cap, codes, f"drift_{temp}_{vdd:g}_{res}")
+        rows = sweep_at(folder, settings["process"], temp, vdd, res, cap, codes, f"drift_{temp}_{vdd:g}_{res}", core)
         for base, row in zip(reference, rows):
             print(f"{temp:4d} {vdd:4.2f} {res:5s} {cap:5s} {int(row['code']):4d} {row['d_ps']:6.1f} "
                   f"{(row['d_ps'] / base['d_ps'] - 1) * 100:11.1f} {row['window1_ps']:10.1f} "
@@ -204,22 +207,28 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "records"))
     parser.add_argument("--codes", type=int, nargs="+", default=list(range(32)),
                         help="codes for the code and window sweeps (default all 32), or the held codes of drift (default 15)")
+    parser.add_argument("--core", help="extracted dl_core netlist for windows and drift (default the schematic)")
     args = parser.parse_args(argv)
     folder = Path(args.folder) / f"{args.record}_{args.corner}"
     if args.record in ("codes", "windows") and args.codes != list(range(32)):
         folder = folder / f"from{args.codes[0]:02d}"
     if args.record == "drift" and args.codes == list(range(32)):
         args.codes = [15]
+    if args.core and args.record not in ("windows", "drift"):
+        parser.error("--core applies to windows and drift only")
+    view = "extracted " + args.core if args.core else "schematic"
+    if args.core:
+        folder = folder / "extracted"
     try:
         if any(code < 0 or code > 31 for code in args.codes):
             raise SimulationError("codes run from 0 to 31")
         if args.record == "windows":
-            print(f"windows: corner {args.corner} at {trim.TEMP} C and {trim.VDD} V, dl_core_sweep, schematic")
-            windows(args.corner, folder, args.codes)
+            print(f"windows: corner {args.corner} at {trim.TEMP} C and {trim.VDD} V, dl_core_sweep, {view}")
+            windows(args.corner, folder, args.codes, args.core)
             return 0
         if args.record == "drift":
-            print(f"drift: corner {args.corner}, dl_core_sweep, schematic")
-            drift(args.corner, folder, args.codes)
+            print(f"drift: corner {args.corner}, dl_core_sweep, {view}")
+            drift(args.corner, folder, args.codes, args.core)
             return 0
         setup = Setup.standalone(args.corner, trim.TEMP, trim.VDD, folder)
         print(f"{args.record}: corner {args.corner} at {trim.TEMP} C and {trim.VDD} V, schematic")

@@ -34,3 +34,23 @@ def test_codes_out_of_order_fail():
 def test_garbled_value_fails():
     with pytest.raises(SimulationError, match="unreadable d_ps"):
         records.read_sweep(sweep_log([0]).replace("sweep_d_ps = 100.0", "sweep_d_ps = 1o0"), [0])
+
+
+def test_sweep_deck_runs_the_extracted_core(tmp_path):
+    core = tmp_path / "dl_core.spice"
+    core.write_text(".subckt dl_core ck_line vdd vss\n* extracted by Magic\n.ends dl_core\n")
+    deck = records.sweep_deck("* header", [3, 4], core)
+    assert "* extracted by Magic" in deck
+    assert ".subckt delay_cell" not in deck
+    assert "foreach value 3 4\n" in deck
+
+
+def test_schematic_sweep_deck_keeps_the_cells():
+    deck = records.sweep_deck("* header", [0])
+    assert ".subckt delay_cell" in deck
+    assert "extracted by Magic" not in deck
+
+
+def test_missing_core_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no extracted core"):
+        records.sweep_deck("* header", [0], tmp_path / "dl_core.spice")
