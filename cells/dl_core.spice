@@ -7,34 +7,34 @@ XR1 iref nref sky130_fd_pr__res_generic_po w=1 l=2
 XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BASE MIRROR AND DAC
-* base current, 32 units
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=32 ad=3.48 as=3.698 pd=33.28 ps=35.36
-* 1 unit, about 3.2 uA in narrow fingers
-XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* base current, 32 units, so that one code moves the current by 3 % or less
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=17.92 l=1 nf=32 ad=2.598 as=2.761 pd=27.2 ps=28.9
+* 1 unit, about 2.3 uA, narrow to hold the supply power of the cells that copy it
+XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units
-XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=1 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4
 XM6 vbp code1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units
-XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24
+XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=1 nf=4 ad=0.3248 as=0.4872 pd=3.4 ps=5.1
 XM8 vbp code2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units
-XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=8 ad=0.87 as=1.087 pd=8.32 ps=10.4
+XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=4.48 l=1 nf=8 ad=0.6496 as=0.812 pd=6.8 ps=8.5
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
-XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
+XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=1 nf=16 ad=1.299 as=1.462 pd=13.6 ps=15.3
 * code switch, a few mV at 50 uA
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, starving pMOS scaled down 5 times
-* 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-* copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
-XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-* master of every vbn device, starving nMOS scaled down 5 times
-* 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* master of every vbp device, two fingers of the cells' pMOS starving devices
+* sigma of the current 2.7 % by the kit's mismatch model (100 samples, tt_mm, 130 uA)
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* copies the DAC current into the vbn master with 0.90 V across it, near the 1.02 V across XM13 (tt, code 15), because both masters run at low density
+XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* master of every vbn device, two fingers of the cells' nMOS starving devices, at their length of 0.25 um
+* sigma of the current 3.2 % by the kit's mismatch model (100 samples, tt_mm, 130 uA)
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * INPUT MUX
 XM16 test_n test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,11 +47,11 @@ XM20 line_in test_n ring_back vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 XM21 line_in test ring_back vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T0 DRIVER
-* plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap
-XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap and window 1 the starving of every window
+XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DELAY LINE
 XCELL1 t0 t1 s1 vbn vbp vdd vss delay_cell
@@ -65,10 +65,10 @@ XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
-XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * TAP BUFFERS
 * first stage on the plain-inverter node, so it loads the cell with about 3 fF

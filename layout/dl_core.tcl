@@ -1,51 +1,51 @@
 # SIZES
 # Total width, length and finger count of each device, as in cells/dl_core.spice
 # and cells/delay_cell.spice.
-set size(cell_starve_p)  {7.8 0.15 1}
-set size(cell_input_p)   {2.5 0.15 1}
-set size(cell_input_n)   {0.85 0.15 1}
-set size(cell_starve_n)  {2.5 0.15 1}
-set size(cell_plain_p)   {1 0.15 1}
-set size(cell_plain_n)   {0.85 0.15 1}
-set size(cell_load_p)    {2 0.15 1}
-set size(cell_pull_n)    {1.25 0.15 1}
+set size(cell_starve_p)   {10 0.15 4}
+set size(cell_input_p)    {2 0.15 1}
+set size(cell_input_n)    {2.5 0.15 1}
+set size(cell_starve_n)   {12 0.25 6}
+set size(cell_plain_p)    {4 0.15 2}
+set size(cell_plain_n)    {2 0.15 1}
+set size(cell_load_p)     {5 0.15 2}
+set size(cell_pull_n)     {2 0.15 1}
 
-set size(ref_res)        {1 2}
-set size(ref_diode)      {4 1 1}
-set size(base)           {24 1 32}
-set size(dac_mirror)     {{0.75 1 1} {1.5 1 2} {3 1 4} {6 1 8} {12 1 16}}
-set size(dac_switch)     {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
-set size(master_p)       {1.56 0.15 1}
-set size(copy_p)         {1.56 0.15 1}
-set size(master_n)       {0.5 0.15 1}
+set size(ref_res)         {1 2}
+set size(ref_diode)       {4 1 1}
+set size(base)            {17.92 1 32}
+set size(dac_mirror)      {{0.56 1 1} {1.12 1 2} {2.24 1 4} {4.48 1 8} {8.96 1 16}}
+set size(dac_switch)      {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
+set size(master_p)        {5 0.15 2}
+set size(copy_p)          {5 0.15 2}
+set size(master_n)        {4 0.25 2}
 
-set size(mux_inv_p)      {1 0.15 1}
-set size(mux_inv_n)      {0.42 0.15 1}
-set size(mux_gate_p)     {2 0.15 1}
-set size(mux_gate_n)     {1 0.15 1}
+set size(mux_inv_p)       {1 0.15 1}
+set size(mux_inv_n)       {0.42 0.15 1}
+set size(mux_gate_p)      {2 0.15 1}
+set size(mux_gate_n)      {1 0.15 1}
 
-set size(t0_plain_p)     {1 0.15 1}
-set size(t0_plain_n)     {0.85 0.15 1}
-set size(t0_load_p)      {2 0.15 1}
-set size(t0_pull_n)      {1.25 0.15 1}
+set size(t0_plain_p)      {4 0.15 2}
+set size(t0_plain_n)      {2 0.15 1}
+set size(t0_load_p)       {5 0.15 2}
+set size(t0_pull_n)       {2 0.15 1}
 
-set size(added_starve_p) {7.8 0.15 1}
-set size(added_input_p)  {2.5 0.15 1}
-set size(added_input_n)  {0.85 0.15 1}
-set size(added_starve_n) {2.5 0.15 1}
+set size(added_starve_p)  {10 0.15 4}
+set size(added_input_p)   {2 0.15 1}
+set size(added_input_n)   {2.5 0.15 1}
+set size(added_starve_n)  {12 0.25 6}
 
 # one {p n} pair a stage, input first
-set size(tap_stages)     {{{1.2 0.15 1} {0.5 0.15 1}}
-                          {{3 0.15 1} {1.2 0.15 1}}
-                          {{8 0.15 2} {3.2 0.15 2}}}
+set size(tap_stages)      {{{1.2 0.15 1} {0.5 0.15 1}}
+                           {{3 0.15 1} {1.2 0.15 1}}
+                           {{8 0.15 2} {3.2 0.15 2}}}
 # the tap inverters of a source unit (b0) and of a sink unit (b8)
-set size(end_dummy_0)    {{10 0.15 2} {4 0.15 2}}
-set size(end_dummy_8)    {{3 0.15 1} {2 0.15 1}}
+set size(end_dummy_0)     {{10 0.15 2} {4 0.15 2}}
+set size(end_dummy_8)     {{3 0.15 1} {2 0.15 1}}
 
-set size(nand_p)         {1 0.15 1}
-set size(nand_n)         {0.84 0.15 1}
-set size(ring_out_p)     {2 0.15 1}
-set size(ring_out_n)     {1 0.15 1}
+set size(nand_p)          {1 0.15 1}
+set size(nand_n)          {0.84 0.15 1}
+set size(ring_out_p)      {2 0.15 1}
+set size(ring_out_n)      {1 0.15 1}
 
 # FLOORPLAN
 set gap        0.3   ;# tap ring to tap ring
@@ -245,7 +245,8 @@ proc half_width {name} {
 # Source and drain strips: set a holds the even contacts (outer ones),
 # set b the odd ones. A strip set is strapped on metal2 at the rail side or
 # at the channel side of the diffusion, and leaves through one strip: to the
-# supply rail, or toward the channel down to the given height.
+# supply rail, or toward the channel down to the given height. none_rail and
+# none_chan only strap the set, on that side.
 proc strips {name set target} {
     global dev
     set nf $dev($name,nf)
@@ -255,7 +256,7 @@ proc strips {name set target} {
         lappend xs [contact_x $name $k]
     }
     set s [toward $name]
-    if {$target eq "rail"} {set s [expr {-$s}]}
+    if {$target eq "rail" || $target eq "none_rail"} {set s [expr {-$s}]}
     if {$nf == 1} {
         set ybar $dev($name,cy)
     } else {
@@ -274,7 +275,7 @@ proc strips {name set target} {
     if {$target eq "rail"} {
         vwire metal2 $xexit $ybar $dev($name,rail) 0.1
         via1 $xexit $dev($name,rail) v
-    } elseif {$target ne "none"} {
+    } elseif {![string match none* $target]} {
         vwire metal2 $xexit $ybar $target 0.1
     }
     return [list $xexit $ybar]
@@ -298,7 +299,10 @@ proc gate_bars {name} {
         hwire metal1 [expr {$x0 - $ph + 0.115}] $xr $yrail 0.115
         vwire metal1 $xr $ychan $yrail 0.085
     } else {
+        # long fingers have a pad at both ends, and the rail-side pads are
+        # joined too, because one alone is under the first-metal minimum area
         hwire metal1 [expr {$x0 - $ph + 0.115}] [expr {$xn + $ph - 0.115}] $ychan 0.115
+        hwire metal1 [expr {$x0 - $ph + 0.115}] [expr {$xn + $ph - 0.115}] [pad_y $name rail] 0.115
     }
 }
 
@@ -319,6 +323,7 @@ proc gate {name target {stub -0.4} {via 1}} {
 # Dummies: every terminal on the supply rail
 proc tie_off {name} {
     global dev
+    gate_bars $name
     strips $name a rail
     strips $name b rail
     set s [expr {-[toward $name]}]
@@ -329,9 +334,12 @@ proc tie_off {name} {
 }
 
 # Series devices: strip b of the first to strip a of the second, across
-# both rings, on metal2 in the middle of the height that both strips share
+# both rings, on metal2 in the middle of the height that both strips share.
+# Fingered devices first get their straps, on opposite sides of the two.
 proc series {first second} {
     global dev
+    if {$dev($first,nf) > 1} {strips $first b none_chan}
+    if {$dev($second,nf) > 1} {strips $second a none_rail}
     set lo [expr {max($dev($first,cy) - $dev($first,w) / 2.0, $dev($second,cy) - $dev($second,w) / 2.0)}]
     set hi [expr {min($dev($first,cy) + $dev($first,w) / 2.0, $dev($second,cy) + $dev($second,w) / 2.0)}]
     if {$hi - $lo < 0.32} {
@@ -941,12 +949,22 @@ foreach u [concat $left $right] {
     via2 $xg [track C $tr(nref)]
     lappend trunk($tr(nref)) $xg
 }
-strips ref_diode a rail
-set x [lindex [strips ref_diode b [track C $tr(nref)]] 0]
-via2 $x [track C $tr(nref)]
-set xg [gate ref_diode [track C $tr(nref)]]
-via2 $xg [track C $tr(nref)]
-lappend trunk($tr(nref)) $x $xg
+# reference diode, masters and the copy into the vbn master: source on the
+# rail, drain and gate each on their own trunk
+proc mirror_device {name drain gate} {
+    global tr trunk
+    strips $name a rail
+    set xd [lindex [strips $name b [track C $tr($drain)]] 0]
+    via2 $xd [track C $tr($drain)]
+    set xg [gate $name [track C $tr($gate)]]
+    via2 $xg [track C $tr($gate)]
+    lappend trunk($tr($drain)) $xd
+    lappend trunk($tr($gate)) $xg
+}
+mirror_device ref_diode nref nref
+mirror_device master_n vbn vbn
+mirror_device master_p vbp vbp
+mirror_device copy_p vbn vbp
 
 for {set b 0} {$b < 5} {incr b} {
     set d dac_switch_$b
@@ -960,28 +978,6 @@ for {set b 0} {$b < 5} {incr b} {
     gate $d $ycode 0 0
     pin code$b metal1 [gate_x $d 0] $ycode
 }
-
-strips master_n a rail
-set x [lindex [strips master_n b [track C $tr(vbn)]] 0]
-via2 $x [track C $tr(vbn)]
-set xg [gate master_n [track C $tr(vbn)]]
-via2 $xg [track C $tr(vbn)]
-lappend trunk($tr(vbn)) $x $xg
-
-strips master_p a rail
-set x [lindex [strips master_p b [track C $tr(vbp)]] 0]
-via2 $x [track C $tr(vbp)]
-set xg [gate master_p [track C $tr(vbp)]]
-via2 $xg [track C $tr(vbp)]
-lappend trunk($tr(vbp)) $x $xg
-
-strips copy_p a rail
-set x [lindex [strips copy_p b [track C $tr(vbn)]] 0]
-via2 $x [track C $tr(vbn)]
-set xg [gate copy_p [track C $tr(vbp)]]
-via2 $xg [track C $tr(vbp)]
-lappend trunk($tr(vbn)) $x
-lappend trunk($tr(vbp)) $xg
 
 # reference resistor: its top head on nref, the bottom head is the iref pin
 set res_top [expr {$res_y + [lindex $res_metal 3] - 0.3}]
