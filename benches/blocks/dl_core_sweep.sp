@@ -52,7 +52,7 @@ save v(xdut.t0) v(xdut.t8) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
 foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $value
   reset
-  tran 2p 36n
+  tran 2p 46n
   meas tran t0_rise when v(xdut.t0)=0.9 td=10.5n rise=1
   meas tran t8_rise when v(xdut.t8)=0.9 td=10.5n rise=1
   meas tran t0_fall when v(xdut.t0)=0.9 td=15.5n fall=1

@@ -8,33 +8,60 @@ The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's de
 
 Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
 
-- Bias row (bottom): the iref resistor, then the 47 mirror units of the base current and the five DAC bits spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn diode flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
-- Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer, so the ring carries only that stage's gate, and the buffered tap rises on metal4 to the tap row. The cells sit at one pitch of 10.25 um, set by the rest of the tap buffer above each cell. The dummy cells have the same columns, every terminal on its rail.
-- Tap row (top): the remaining stages of the nine tap buffers, each above its own cell, and above them the two MIM end dummies on b0 and b8.
+- Bias row (bottom): the iref resistor, then the 63 mirror units of the base current (32) and the five DAC bits (31) spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
+- Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer. The plain-inverter node reaches the pseudo-nMOS gate on the jog track and the first tap stage on metal3 along the tap track, the cell output goes on to the next cell on metal3 along the link track, and the first stage's output rises on metal4 to the tap row. The cells sit at one pitch of 14.09 um, set by the cell's own columns. The dummy cells have the same columns, every terminal on its rail.
+- Tap row (top): the second and third stages of the nine tap buffers, each above its own cell, and after b0 and b8 the end dummies, the tap inverters of a source unit and of a sink unit.
+
+Fingered devices of length 0.25 um and more have a gate contact at both ends of each finger. Both rows of contacts are joined on metal1, because a lone contact is under the first-metal minimum area, and a fingered device in series with another gets its own source and drain straps before the link.
 
 | Figure | Value |
 |---|---|
-| Size | 176.4 x 81.0 um |
-| Area (signoff figure dl_core.area_um2) | 14283 um² |
-| Cell pitch | 10.25 um |
-| Wiring capacitance (dl_core.wiring_fF) | 1079 fF |
+| Size | 224.4 x 56.3 um |
+| Area (signoff figure dl_core.area_um2) | 12643 um² |
+| Cell pitch | 14.09 um |
+| Wiring capacitance (dl_core.wiring_fF) | 959 fF |
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
+doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python module with the kit's layer properties (sky130A.lyp), 1400 by 380 pixels.
+
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 90797c8 passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 174 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) is caught by LVS.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit bbe708e passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) still applies and is caught by LVS.
+
+## Wiring
+
+Wiring capacitance of the nodes of one cell, summed over every extracted capacitor on the net (build/extracted/dl_core.spice from `signoff extract`):
+
+| Node | First cut, commit 90797c8 layout (fF) | Plain-node taps, commit bbe708e (fF) |
+|---|---|---|
+| cell output (t1) | 7.4 | 6.6 |
+| T0 output (t0) | 8.9 | 8.6 |
+| first stage (stage1) | 4.7 | 6.0 |
+| plain node (s1, the tap) | 3.1 | 6.6 |
+| starving drains (rail_n, rail_p) | 1.3, 3.2 | 3.9, 3.3 |
+| first tap stage output, riser to the tap row (tap1_1) | | 5.8 |
+
+Most of it comes from the channel: every gate line and drain strip crosses seven tracks, and the cell output runs one pitch on metal3. The devices of a cell load each node with 5 to 15 fF, so the wiring is a third to a half of every node.
 
 ## Cell delay, schematic against extracted
 
-D is the mean cell delay from the buffered taps, measured by the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays) at 25 C and 1.8 V, once on the schematic cells and once on build/extracted/dl_core.spice from `signoff extract` of commit 90797c8.
+D is the mean cell delay from dl_core_sweep (`python3 -m hutch_pulse.records windows`, with --core build/extracted/dl_core.spice for the extracted core), 25 C, 1.8 V.
 
-| Corner, code | D schematic | D extracted |
-|---|---|---|
-| tt, code 15 | 103.9 ps | 212.0 ps |
-| ss, code 31 | 105.9 ps | 218.5 ps |
+| Corner, code | First cut, schematic | First cut, extracted (commit 90797c8) | Plain-node taps, schematic | Plain-node taps, extracted (commit bbe708e) |
+|---|---|---|---|---|
+| tt, code 15 | 103.9 ps | 212.0 ps | 129.2 ps | 219.5 ps |
+| ss, code 31 | 105.9 ps | 218.5 ps | 129.5 ps | 228.1 ps |
 
-## Trim step on the extracted core
+The first cut's figures came from the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays), which measures D on the buffered taps as dl_core_sweep does on t0 and t8.
+
+The extracted cell delay is still about 1.7 times the schematic one, and window 1 on the extracted core misses the aims of the note "Taps on the plain-inverter node" by about a factor of two. That note records the size sets tried and why the power of the first cut bounds them.
+
+## First cut on the extracted core
+
+The figures below are the first cut's (taps on the cell outputs), kept for the record.
+
+### Trim step
 
 The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 90797c8:
 
@@ -44,9 +71,9 @@ The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on th
 | ss | 31 | 225.2 MHz | 202.6 MHz | 0.471 % |
 | ff | 31 | 307.8 MHz | 275.3 MHz | 0.520 % |
 
-These figures came from a search on a constant K (7.9675), which sent the unreachable target to code 31. The trim now takes K over the code (doc/notes/trim-k-over-code.md), whose prediction falls with the code, so the same out-of-reach target now lands at the slow end: in the CI run on a clean clone the core bench picked code 1 at every corner and gave 2.984 % at tt, 3.011 % at ss and 2.899 % at ff (extracted), and trim_step misses at ss. It stands in signoff/pending until the cell is sized for its wiring.
+These figures came from a search on a constant K (7.9675), which sent the unreachable target to code 31. The trim now takes K over the code (note "The trim takes K over the code"), whose prediction falls with the code, so the same out-of-reach target now lands at the slow end: in the CI run on a clean clone the core bench picked code 1 at every corner and gave 2.984 % at tt, 3.011 % at ss and 2.899 % at ff (extracted), and trim_step misses at ss. It stands in signoff/pending until the cell is sized for its wiring.
 
-## The extracted ring runs at half the schematic frequency
+### The first cut's extracted ring ran at half the schematic frequency
 
 The extracted cell delay is about twice the schematic one, so the ring at code 31 reaches 264.7 MHz at tt against the 502 MHz that the trim needs (571 MHz on the schematic in the recorded code sweep, hutch-pulse, Results at the typical corner). With every extracted capacitor removed, the extracted netlist gives the schematic's delay to within 0.1 ps, so the loss is wiring capacitance alone. The cells' devices are 0.85 to 2.5 um wide and load each node with a few fF, and the wiring adds about 7.4 fF on each tap (channel crossings, the metal3 link to the next cell, the gate line of the first tap stage) and 1 to 5 fF on the inner nodes.
 

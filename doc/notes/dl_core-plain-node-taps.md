@@ -1,0 +1,122 @@
+# Taps on the plain-inverter node
+
+Each tap of the delay line is taken at the plain-inverter node of its cell (port tap of delay_cell, net sK in dl_core) and buffered by three inverters. Tap 0 comes from the plain node of the T0 driver (net drive). The plain node has the polarity of the cell input, so three inversions give bK the polarity that it had on the cell output, and the units and their windows are unchanged.
+
+Window 1 (b0 rising to b1 falling) is the N = 1 lobe. It now spans three edges:
+
+- the rise of t0 through the T0 driver's pseudo-nMOS load, a pMOS on vbp (starved),
+- the fall of the first stage of cell 1 through its nMOS starving device on vbn (starved),
+- the rise of the plain node s1 (unstarved), plus the difference between the latencies of the b1 buffer (tap rising) and the b0 buffer (tap falling).
+
+With the taps on the cell outputs, the first stage of every tap buffer detected the slow pseudo-nMOS ramp, and window 1 moved against the starving current (note "Window 1 does not track the cell delay over codes and corners"). The plain node switches on the edge of a plain inverter, so the buffer latency no longer depends on the code.
+
+## First figures
+
+With the first-cut sizes and the taps moved (schematic, dl_core_sweep, 25 C, 1.8 V):
+
+| Corner | Window 1, code 0 / 8 / 31 (ps) | Window 2, code 0 / 31 | D, code 0 / 31 |
+|---|---|---|---|
+| tt | 139.3 / 103.6 / 64.2 | 100.6 / 100.2 | 130.2 / 93.6 |
+| ss | 154.2 / 113.2 / 69.7 | 114.6 / 117.5 | 148.5 / 108.8 |
+| ff | 119.8 / 89.6 / 55.0 | 94.2 / 92.0 | 114.5 / 82.0 |
+
+Window 1 was about 75 % starved (26 ps unstarved at tt). At a held code it drifted by -7.1 % (ss, code 11, -40 C, 1.62 V), +5.0 % (ss, -40 C, 1.98 V), -4.7 % (ff, code 4, 85 C, 1.62 V) and +1.4 % (ff, 85 C, 1.98 V), against +30, -21, +23 and -7 % with the taps on the outputs. These windows still rested on the 74 fF MIM dummy on b0, which held b0 back; the first cut's tap buffers were sized for 150 fF.
+
+## Design
+
+| Part | Sizes (p / n, um, l = 0.15 unless given) | Reason |
+|---|---|---|
+| tap buffer, first stage | 1.2 / 0.5 | loads the plain node with about 3 fF |
+| tap buffer, second stage | 3 / 1.2 | fanout about 2.5, and the 6 fF riser to the tap row |
+| tap buffer, third stage | 8 / 3.2, two fingers | 25 to 35 fF of unit inputs and wire |
+| end dummy on b0 | 10 / 4, two fingers | ta inverter of a source unit, so b0 carries the load of b1 |
+| end dummy on b8 | 3 / 2 | ta inverter of a sink unit, so b8 carries the load of b2 |
+| base mirror, DAC unit | 32 units and a 31-unit DAC of 0.56 x 1 um | one code moves the current by 3.1 % at code 0 and less above |
+| vbp master XM13, copy XM14 | 5, two fingers each | two fingers of the cells' pMOS starving devices |
+| vbn master XM15 | 4, two fingers, l = 0.25 | two fingers of the cells' nMOS starving devices |
+| cell starving pMOS XM1, nMOS XM4 | 10, four fingers / 12, six fingers, l = 0.25 | |
+| cell switches XM2, XM3 | 2 / 2.5 | XM3 wide, so XM4 and not the ramp on its gate sets the fall |
+| plain inverter XM5, XM6 | 4, two fingers / 2 | drives the tap node and its wire, unstarved |
+| pseudo-nMOS XM7, XM8 | 5, two fingers / 2 | XM7 is 0.17 mA static while the output is low |
+
+The T0 driver has the plain and pseudo-nMOS stages of the cell, and the added stage the cell's starved inverter. The 74 fF MIM end dummies are gone, so window 1 no longer follows the cap corner. The prescaler tap and the test-mode ring (27 inversions) are unchanged.
+
+Mismatch of the masters, by the kit's model (100 diode-connected copies at one gate voltage, tt_mm, seed 1, 25 C, on a development deck): 2.65 % sigma of the current for XM13 at 129 uA and 3.16 % for XM15 at 128 uA, against 14.8 % for the first cut's XM15 (0.5 x 0.15 um at 70 uA). At tt, code 15 (extracted, dl_core_taps) vbp is 0.776 V and vbn 0.901 V, so XM13 has 1.02 V across it and XM14 0.90 V.
+
+## Aims and results
+
+The aims were set on the extracted core at 25 C and 1.8 V: window 1 near 104 ps at a code between 12 and 19 at tt, 104 ps or less by code 28 at ss, still 104 ps or more at code 3 at ff, a step of window 1 of at most 3 % per code where a corner can pick, and a supply power of dl_core at tt no higher than the first cut's. The power reference is the first cut (commit 5c0d468) in dl_core_taps at tt, code 15, 25 C, 1.8 V: 2.17 mW schematic and 2.36 mW extracted.
+
+### Windows over the codes
+
+`python3 -m hutch_pulse.records windows --corner C --codes ...` (dl_core_sweep, 25 C, 1.8 V) on the schematic of commit bbe708e, and with `--core` on its extraction (`signoff extract`, the kept size set 7):
+
+| Corner, view | Code | D (ps) | Window 1 (ps) | Window 2 (ps) | Ring (MHz) |
+|---|---|---|---|---|---|
+| tt, schematic | 0 / 15 / 31 | 158.5 / 129.2 / 112.9 | 163.2 / 129.4 / 108.6 | 162.3 / 135.5 / 122.6 | 331.6 / 407.0 / 465.6 |
+| tt, extracted | 0 / 15 / 31 | 268.5 / 219.5 / 192.1 | 296.8 / 232.7 / 193.7 | 266.7 / 224.0 / 203.5 | 176.9 / 217.5 / 249.4 |
+| ss, schematic | 0 / 15 / 31 | 181.3 / 147.7 / 129.5 | 195.2 / 153.3 / 127.6 | 177.7 / 149.7 / 137.9 | 289.4 / 355.5 / 405.1 |
+| ss, extracted | 0 / 15 / 31 | 324.8 / 262.2 / 228.1 | 378.8 / 292.7 / 241.6 | 305.0 / 254.1 / 231.1 | 146.0 / 181.8 / 209.6 |
+| ff, schematic | 0 / 15 / 31 | 138.4 / 113.7 / 99.6 | 134.9 / 108.4 / 92.1 | 148.8 / 124.2 / 111.4 | 380.9 / 463.7 / 529.5 |
+| ff, extracted | 0 / 15 / 31 | 223.7 / 185.8 / 164.1 | 231.2 / 184.4 / 155.0 | 236.1 / 200.7 / 183.0 | 212.9 / 257.6 / 292.9 |
+
+The schematic sweeps also ran codes 3, 8, 12, 19, 24 and 28, and the extracted ones codes 3 and 28. dl_core_sweep now runs to 46 ns, so that the slower extracted ring still gives the three rising edges that its ring frequency needs (the schematic sweeps above ran to 36 ns, which their ring does not need). Window 1 at the codes that the aims name:
+
+| Aim | Schematic | Extracted | Met |
+|---|---|---|---|
+| tt, about 104 ps at a code from 12 to 19 | 134.7 to 123.2 ps | 232.7 ps at code 15 | no |
+| ss, 104 ps or less by code 28 | 131.3 ps | 249.4 ps | no |
+| ff, 104 ps or more at code 3 | 128.0 ps | 219.3 ps | yes |
+| step of at most 3 % per code | 1.8 % per code from 0 to 3 at tt, less above | 1.9 % per code from 0 to 3 at tt, 2.1 % at ss | yes where measured |
+
+No corner reaches 104 ps on the extracted core, so no corner has a code to pick. The step was measured over the codes of the sweeps only, and the largest steps are at the lowest codes.
+
+The schematic windows follow D: window 1 / D stays between 0.96 and 1.03 at tt and between 0.92 and 1.08 over the three corners, and window 2 lies within 21 % of window 1 (ff, code 31). The taps now add no code-dependent latency of their own.
+
+### D, schematic against extracted
+
+| Corner, code | D schematic (ps) | D extracted (ps) |
+|---|---|---|
+| tt, code 15 | 129.2 | 219.5 |
+| ss, code 31 | 129.5 | 228.1 |
+
+### Drift at a held code
+
+`python3 -m hutch_pulse.records drift --corner C --codes 31 --core ...` (dl_core_sweep, extracted, from 25 C and 1.8 V at the same process). Code 31 is the code nearest 104 ps at every corner on the extracted core.
+
+| Process, held code | Temp, vdd, res and cap | D | Window 1 |
+|---|---|---|---|
+| ss, 31 | -40 C, 1.62 V, high | +25.8 % | +8.8 % |
+| ss, 31 | -40 C, 1.98 V, high | -3.8 % | +0.2 % |
+| ss, 31 | 85 C, 1.62 V, high | +9.2 % | -0.4 % |
+| ss, 31 | 25 C, 1.8 V, low | 0.0 % | 0.0 % |
+| ff, 31 | 85 C, 1.98 V, low | -10.1 % | -0.2 % |
+| ff, 31 | 85 C, 1.62 V, low | +9.0 % | +0.4 % |
+| ff, 31 | 25 C, 1.8 V, high | 0.0 % | 0.0 % |
+
+Window 1 holds within 1 % at every point but ss at -40 C and 1.62 V (+8.8 %), while D moves by up to 26 %: the passives no longer reach window 1, and supply and temperature move its starved and unstarved edges in opposite directions.
+
+The drift on the schematic was not run for this size set, because no corner has a code near 104 ps there either (tt reaches 108.6 ps at code 31).
+
+## Attempts on the extracted core
+
+Each size set was drawn from layout/dl_core.tcl, passed DRC and LVS, and was extracted with `signoff extract signoff/hutch_pulse_core.toml dl_core`. Figures are from dl_core_taps at tt, 25 C, 1.8 V (extracted), with the kit's tt models and the bench run outside signoff; window 1 there is the same measurement as in dl_core_sweep, and the power is its power_mw over one clock period at 100 MHz.
+
+| Set | What changed | Window 1 at code 0 / 15 / 31 (ps) | Power at code 15 (mW) |
+|---|---|---|---|
+| first cut | taps on the outputs, commit 5c0d468 | - / 206.1 / - | 2.36 |
+| 1 | development-start cell, new tap buffers and dummies, base 32 units of 0.75 um | - / 237.7 / - | 2.39 |
+| 2 | cell scaled up (XM1 8, XM4 12 at l = 0.3, XM5 3, XM7 4), masters at the cells' finger | - / 230.5 / - | 2.37 |
+| 3 | units of 0.42 um, masters and XM4 at l = 0.25, XM7 7.5 in three fingers, small switches and plain inverter | 281.0 / 228.5 / 195.5 | 2.42 (1.94 at code 0, 2.90 at code 31) |
+| 4 | set 3 with units of 0.75 um (1.8 times the current) | - / 178.4 / - | 3.23 |
+| 5 | set 3 with XM5 4, XM6 2, XM3 2.5, XM8 2 | 273.0 / - / 177.9 | 2.03 at code 0, 3.02 at code 31 |
+| 6 | set 5 with XM7 5 in two fingers | - / 256.0 / 213.0 | 1.94 (2.31 at code 31) |
+| 7, kept | set 6 with units of 0.56 um | - / 232.7 / - | 2.12 |
+
+Fitting window 1 = U + S / I over codes 0 and 31 (I = 32 + code) gives an unstarved part U of 108 ps for set 3 and 80 ps for set 5. The strong plain inverter of set 5 took 28 ps out of U, and nothing else moved it much: every node of the cell carries 6 to 9 fF of wire, and its edges follow the ramps of the stage before.
+
+Reaching 104 ps at code 15 with U = 80 ps would need S / I near 24 ps, about five times the current of set 7 at code 15. Most of the supply power is static: in set 7 the idle supply current is 0.88 or 1.04 mA (four or five pseudo-nMOS outputs low), of which 0.165 mA is each pseudo-nMOS load and 0.22 mA the two masters. Raising the current therefore raises the power almost in proportion (set 4: 1.8 times the current, 3.23 mW), and the first cut's 2.36 mW caps it.
+
+## What is left
+
+The aims of window 1 on the extracted core are missed at every corner, by about a factor of two (table above). The schematic windows now follow D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.
