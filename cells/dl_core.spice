@@ -7,34 +7,34 @@ XR1 iref nref sky130_fd_pr__res_generic_po w=1 l=2
 XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BASE MIRROR AND DAC
-* base current, 32 units, so that one code moves the current by 3 % or less
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=17.92 l=1 nf=32 ad=2.598 as=2.761 pd=27.2 ps=28.9
-* 1 unit, about 2.3 uA, narrow to hold the supply power of the cells that copy it
-XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+* base current, 27 units, so that one code moves the current by 3 % or less
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.83 l=1 nf=27 ad=5.051 as=5.425 pd=42.74 ps=45.9
+* 1 unit, about 6.5 uA
+XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=1 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units
-XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=1 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4
+XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=1 nf=2 ad=0.3741 as=0.7482 pd=3.16 ps=6.32
 XM6 vbp code1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units
-XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=1 nf=4 ad=0.3248 as=0.4872 pd=3.4 ps=5.1
+XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=1 nf=4 ad=0.7482 as=1.122 pd=6.32 ps=9.48
 XM8 vbp code2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units
-XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=4.48 l=1 nf=8 ad=0.6496 as=0.812 pd=6.8 ps=8.5
+XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=10.32 l=1 nf=8 ad=1.496 as=1.871 pd=12.64 ps=15.8
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
-XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=1 nf=16 ad=1.299 as=1.462 pd=13.6 ps=15.3
+XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=20.64 l=1 nf=16 ad=2.993 as=3.367 pd=25.28 ps=28.44
 * code switch, a few mV at 50 uA
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, two fingers of the cells' pMOS starving devices
-* sigma of the current 2.7 % by the kit's mismatch model (100 samples, tt_mm, 130 uA)
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* copies the DAC current into the vbn master with 0.90 V across it, near the 1.02 V across XM13 (tt, code 15), because both masters run at low density
-XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* master of every vbn device, two fingers of the cells' nMOS starving devices, at their length of 0.25 um
-* sigma of the current 3.2 % by the kit's mismatch model (100 samples, tt_mm, 130 uA)
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* master of every vbp device, starving pMOS scaled down 2.9 times
+* about 9 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
+XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* master of every vbn device, starving nMOS scaled down 2.9 times
+* about 34 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
 
 * INPUT MUX
 XM16 test_n test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,11 +47,11 @@ XM20 line_in test_n ring_back vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 XM21 line_in test ring_back vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T0 DRIVER
-* plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap and window 1 the starving of every window
-XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap
+XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * DELAY LINE
 XCELL1 t0 t1 s1 vbn vbp vdd vss delay_cell
@@ -65,78 +65,78 @@ XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
-XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TAP BUFFERS
 * first stage on the plain-inverter node, so it loads the cell with about 3 fF
 * fanout about 2.5 from the plain node
-XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * fanout about 2.5
-XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * 25 ps edges into 25 to 35 fF of unit inputs and wire
 XM34 b0 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM42 b1 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM50 b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM58 b3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM66 b4 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM74 b5 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM82 b6 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM90 b7 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XM98 b8 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
 * END DUMMIES
 * b0 gets the ta inverter of a source unit, so it carries the load of b1 (one unit more than it drives)
