@@ -7,34 +7,34 @@ XR1 iref nref sky130_fd_pr__res_generic_po w=1 l=2
 XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BASE MIRROR AND DAC
-* base current, 16 units
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-* 1 unit, about 3.2 uA in narrow fingers
-XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* base current, 27 units, so that one code moves the current by 3 % or less
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.83 l=1 nf=27 ad=5.051 as=5.425 pd=42.74 ps=45.9
+* 1 unit, about 6.5 uA
+XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=1 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units
-XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=1 nf=2 ad=0.3741 as=0.7482 pd=3.16 ps=6.32
 XM6 vbp code1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units
-XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24
+XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=1 nf=4 ad=0.7482 as=1.122 pd=6.32 ps=9.48
 XM8 vbp code2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units
-XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=8 ad=0.87 as=1.087 pd=8.32 ps=10.4
+XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=10.32 l=1 nf=8 ad=1.496 as=1.871 pd=12.64 ps=15.8
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
-XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
+XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=20.64 l=1 nf=16 ad=2.993 as=3.367 pd=25.28 ps=28.44
 * code switch, a few mV at 50 uA
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, starving pMOS scaled down 5 times
-* 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+* master of every vbp device, starving pMOS scaled down 2.9 times
+* about 9 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 * copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
-XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-* master of every vbn device, starving nMOS scaled down 5 times
-* 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* master of every vbn device, starving nMOS scaled down 2.9 times
+* about 34 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
 
 * INPUT MUX
 XM16 test_n test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,14 +54,14 @@ XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * DELAY LINE
-XCELL1 t0 t1 vbn vbp vdd vss delay_cell
-XCELL2 t1 t2 vbn vbp vdd vss delay_cell
-XCELL3 t2 t3 vbn vbp vdd vss delay_cell
-XCELL4 t3 t4 vbn vbp vdd vss delay_cell
-XCELL5 t4 t5 vbn vbp vdd vss delay_cell
-XCELL6 t5 t6 vbn vbp vdd vss delay_cell
-XCELL7 t6 t7 vbn vbp vdd vss delay_cell
-XCELL8 t7 t8 vbn vbp vdd vss delay_cell
+XCELL1 t0 t1 s1 vbn vbp vdd vss delay_cell
+XCELL2 t1 t2 s2 vbn vbp vdd vss delay_cell
+XCELL3 t2 t3 s3 vbn vbp vdd vss delay_cell
+XCELL4 t3 t4 s4 vbn vbp vdd vss delay_cell
+XCELL5 t4 t5 s5 vbn vbp vdd vss delay_cell
+XCELL6 t5 t6 s6 vbn vbp vdd vss delay_cell
+XCELL7 t6 t7 s7 vbn vbp vdd vss delay_cell
+XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
@@ -71,95 +71,80 @@ XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as
 XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TAP BUFFERS
-* light load on the tap
-XM30 tap0_1 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM31 tap0_1 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* fanout about 3
-XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* fanout about 3.1
-XM34 tap0_3 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM35 tap0_3 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-* 35 ps edges into 150 fF
-XM36 b0 tap0_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM37 b0 tap0_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* first stage on the plain-inverter node, so it loads the cell with about 3 fF
+* fanout about 2.5 from the plain node
+XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* fanout about 2.5
+XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* 25 ps edges into 25 to 35 fF of unit inputs and wire
+XM34 b0 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM38 tap1_1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM39 tap1_1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM42 tap1_3 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM43 tap1_3 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM44 b1 tap1_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM45 b1 tap1_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM42 b1 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM46 tap2_1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM47 tap2_1 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM50 tap2_3 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM51 tap2_3 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM52 b2 tap2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM53 b2 tap2_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM50 b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM54 tap3_1 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM55 tap3_1 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM58 tap3_3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM59 tap3_3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM60 b3 tap3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM61 b3 tap3_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM58 b3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM62 tap4_1 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM63 tap4_1 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM66 tap4_3 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM67 tap4_3 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM68 b4 tap4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM69 b4 tap4_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM66 b4 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM70 tap5_1 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM71 tap5_1 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM74 tap5_3 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM75 tap5_3 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM76 b5 tap5_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM77 b5 tap5_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM74 b5 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM78 tap6_1 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM79 tap6_1 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM82 tap6_3 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM83 tap6_3 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM84 b6 tap6_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM85 b6 tap6_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM82 b6 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM86 tap7_1 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM87 tap7_1 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM90 tap7_3 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM91 tap7_3 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM92 b7 tap7_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM93 b7 tap7_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM90 b7 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
-XM94 tap8_1 t8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM95 tap8_1 t8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
-XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XM98 tap8_3 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.68 l=0.15 nf=2 ad=2.274 as=4.547 pd=16.26 ps=32.52
-XM99 tap8_3 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
-XM100 b8 tap8_3 vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.96 pd=51.56 ps=77.34
-XM101 b8 tap8_3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XM98 b8 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
 
 * END DUMMIES
-* b0 and b8 drive one unit each, so each gets the load of one more unit
-XC3 b0 vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XC4 b8 vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+* b0 gets the ta inverter of a source unit, so it carries the load of b1 (one unit more than it drives)
+XM36 end0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM37 end0 b0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* b8 gets the ta inverter of a sink unit, so it carries the load of b2
+XM100 end8 b8 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM101 end8 b8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESCALER TAP
 * ring_out stays low unless test is high

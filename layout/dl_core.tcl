@@ -1,50 +1,51 @@
 # SIZES
 # Total width, length and finger count of each device, as in cells/dl_core.spice
 # and cells/delay_cell.spice.
-set size(cell_starve_p)  {7.8 0.15 1}
-set size(cell_input_p)   {2.5 0.15 1}
-set size(cell_input_n)   {0.85 0.15 1}
-set size(cell_starve_n)  {2.5 0.15 1}
-set size(cell_plain_p)   {1 0.15 1}
-set size(cell_plain_n)   {0.85 0.15 1}
-set size(cell_load_p)    {2 0.15 1}
-set size(cell_pull_n)    {1.25 0.15 1}
+set size(cell_starve_p)   {10 0.15 4}
+set size(cell_input_p)    {2 0.15 1}
+set size(cell_input_n)    {2.5 0.15 1}
+set size(cell_starve_n)   {12 0.25 6}
+set size(cell_plain_p)    {4 0.15 2}
+set size(cell_plain_n)    {2 0.15 1}
+set size(cell_load_p)     {5 0.15 2}
+set size(cell_pull_n)     {2 0.15 1}
 
-set size(ref_res)        {1 2}
-set size(ref_diode)      {4 1 1}
-set size(base)           {12 1 16}
-set size(dac_mirror)     {{0.75 1 1} {1.5 1 2} {3 1 4} {6 1 8} {12 1 16}}
-set size(dac_switch)     {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
-set size(master_p)       {1.56 0.15 1}
-set size(copy_p)         {1.56 0.15 1}
-set size(master_n)       {0.5 0.15 1}
+set size(ref_res)         {1 2}
+set size(ref_diode)       {4 1 1}
+set size(base)            {17.92 1 32}
+set size(dac_mirror)      {{0.56 1 1} {1.12 1 2} {2.24 1 4} {4.48 1 8} {8.96 1 16}}
+set size(dac_switch)      {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
+set size(master_p)        {5 0.15 2}
+set size(copy_p)          {5 0.15 2}
+set size(master_n)        {4 0.25 2}
 
-set size(mux_inv_p)      {1 0.15 1}
-set size(mux_inv_n)      {0.42 0.15 1}
-set size(mux_gate_p)     {2 0.15 1}
-set size(mux_gate_n)     {1 0.15 1}
+set size(mux_inv_p)       {1 0.15 1}
+set size(mux_inv_n)       {0.42 0.15 1}
+set size(mux_gate_p)      {2 0.15 1}
+set size(mux_gate_n)      {1 0.15 1}
 
-set size(t0_plain_p)     {1 0.15 1}
-set size(t0_plain_n)     {0.85 0.15 1}
-set size(t0_load_p)      {2 0.15 1}
-set size(t0_pull_n)      {1.25 0.15 1}
+set size(t0_plain_p)      {4 0.15 2}
+set size(t0_plain_n)      {2 0.15 1}
+set size(t0_load_p)       {5 0.15 2}
+set size(t0_pull_n)       {2 0.15 1}
 
-set size(added_starve_p) {7.8 0.15 1}
-set size(added_input_p)  {2.5 0.15 1}
-set size(added_input_n)  {0.85 0.15 1}
-set size(added_starve_n) {2.5 0.15 1}
+set size(added_starve_p)  {10 0.15 4}
+set size(added_input_p)   {2 0.15 1}
+set size(added_input_n)   {2.5 0.15 1}
+set size(added_starve_n)  {12 0.25 6}
 
 # one {p n} pair a stage, input first
-set size(tap_stages)     {{{1.09 0.15 1} {0.6 0.15 1}}
-                          {{5.04 0.15 1} {1.8 0.15 1}}
-                          {{15.68 0.15 2} {5.6 0.15 2}}
-                          {{50.4 0.15 4} {18 0.15 4}}}
-set size(end_dummy_cap)  {6.1 6.1}
+set size(tap_stages)      {{{1.2 0.15 1} {0.5 0.15 1}}
+                           {{3 0.15 1} {1.2 0.15 1}}
+                           {{8 0.15 2} {3.2 0.15 2}}}
+# the tap inverters of a source unit (b0) and of a sink unit (b8)
+set size(end_dummy_0)     {{10 0.15 2} {4 0.15 2}}
+set size(end_dummy_8)     {{3 0.15 1} {2 0.15 1}}
 
-set size(nand_p)         {1 0.15 1}
-set size(nand_n)         {0.84 0.15 1}
-set size(ring_out_p)     {2 0.15 1}
-set size(ring_out_n)     {1 0.15 1}
+set size(nand_p)          {1 0.15 1}
+set size(nand_n)          {0.84 0.15 1}
+set size(ring_out_p)      {2 0.15 1}
+set size(ring_out_n)      {1 0.15 1}
 
 # FLOORPLAN
 set gap        0.3   ;# tap ring to tap ring
@@ -244,7 +245,8 @@ proc half_width {name} {
 # Source and drain strips: set a holds the even contacts (outer ones),
 # set b the odd ones. A strip set is strapped on metal2 at the rail side or
 # at the channel side of the diffusion, and leaves through one strip: to the
-# supply rail, or toward the channel down to the given height.
+# supply rail, or toward the channel down to the given height. none_rail and
+# none_chan only strap the set, on that side.
 proc strips {name set target} {
     global dev
     set nf $dev($name,nf)
@@ -254,7 +256,7 @@ proc strips {name set target} {
         lappend xs [contact_x $name $k]
     }
     set s [toward $name]
-    if {$target eq "rail"} {set s [expr {-$s}]}
+    if {$target eq "rail" || $target eq "none_rail"} {set s [expr {-$s}]}
     if {$nf == 1} {
         set ybar $dev($name,cy)
     } else {
@@ -273,7 +275,7 @@ proc strips {name set target} {
     if {$target eq "rail"} {
         vwire metal2 $xexit $ybar $dev($name,rail) 0.1
         via1 $xexit $dev($name,rail) v
-    } elseif {$target ne "none"} {
+    } elseif {![string match none* $target]} {
         vwire metal2 $xexit $ybar $target 0.1
     }
     return [list $xexit $ybar]
@@ -297,7 +299,10 @@ proc gate_bars {name} {
         hwire metal1 [expr {$x0 - $ph + 0.115}] $xr $yrail 0.115
         vwire metal1 $xr $ychan $yrail 0.085
     } else {
+        # long fingers have a pad at both ends, and the rail-side pads are
+        # joined too, because one alone is under the first-metal minimum area
         hwire metal1 [expr {$x0 - $ph + 0.115}] [expr {$xn + $ph - 0.115}] $ychan 0.115
+        hwire metal1 [expr {$x0 - $ph + 0.115}] [expr {$xn + $ph - 0.115}] [pad_y $name rail] 0.115
     }
 }
 
@@ -318,6 +323,7 @@ proc gate {name target {stub -0.4} {via 1}} {
 # Dummies: every terminal on the supply rail
 proc tie_off {name} {
     global dev
+    gate_bars $name
     strips $name a rail
     strips $name b rail
     set s [expr {-[toward $name]}]
@@ -328,9 +334,12 @@ proc tie_off {name} {
 }
 
 # Series devices: strip b of the first to strip a of the second, across
-# both rings, on metal2 in the middle of the height that both strips share
+# both rings, on metal2 in the middle of the height that both strips share.
+# Fingered devices first get their straps, on opposite sides of the two.
 proc series {first second} {
     global dev
+    if {$dev($first,nf) > 1} {strips $first b none_chan}
+    if {$dev($second,nf) > 1} {strips $second a none_rail}
     set lo [expr {max($dev($first,cy) - $dev($first,w) / 2.0, $dev($second,cy) - $dev($second,w) / 2.0)}]
     set hi [expr {min($dev($first,cy) + $dev($first,w) / 2.0, $dev($second,cy) + $dev($second,w) / 2.0)}]
     if {$hi - $lo < 0.32} {
@@ -534,6 +543,13 @@ for {set k 0} {$k <= 8} {incr k} {
     }
 }
 
+# end dummies on b0 and b8
+foreach k {0 8} {
+    lassign $size(end_dummy_$k) sp sn
+    device end${k}_p p $sp
+    device end${k}_n n $sn
+}
+
 # ROW C: reference, base mirror, DAC, masters
 device ref_diode n $size(ref_diode)
 set base_unit [list [expr {[lindex $size(base) 0] / double([lindex $size(base) 2])}] [lindex $size(base) 1] 1]
@@ -713,6 +729,7 @@ row_columns A $columns_a
 set ta(vbn) 0
 set ta(jog) 1
 set ta(test_n) 2
+set ta(tap) 2
 set ta(line_in) 3
 set ta(link) 3
 set ta(ring_back) 4
@@ -759,25 +776,27 @@ strips t0_pull_n a rail
 via2 [gate t0_load_p [track A $ta(vbp)]] [track A $ta(vbp)]
 set xv [gate t0_pull_n $yj]
 hwire metal2 $xdrive $xv $yj 0.13
-set xout [lindex [strips t0_load_p b $yj] 0]
-strips t0_pull_n b $yj
+set xlink [lindex [strips t0_load_p b [track A $ta(link)]] 0]
+strips t0_pull_n b [track A $ta(link)]
+via2 $xlink [track A $ta(link)]
 
-# first tap stage: the tap in on the jog track, on to the next cell on
-# metal3, and the buffered tap up to row B on metal4
-proc tap_stage {p n xout} {
+# First tap stage: its gate meets the plain-inverter node on metal3 along the
+# tap track, and its output rises on metal4 to row B. The output leaves on the
+# jog track, which the plain node has left by then.
+proc tap_stage {p n xplain} {
     global yj taps ta
-    hwire metal2 $xout [gate_tap $p A $ta(jog)] $yj 0.13
+    via2 $xplain [track A $ta(tap)]
+    set xg [gate_tap $p A $ta(tap)]
+    via2 $xg [track A $ta(tap)]
+    hwire metal3 $xplain $xg [track A $ta(tap)] 0.17
     set xd [inverter $p $n A $ta(jog)]
-    set xlink [gate_tap $p A $ta(link)]
-    via2 $xlink [track A $ta(link)]
     set xr [expr {$xd + 0.7}]
     hwire metal2 $xd $xr $yj 0.13
     stack123 $xr $yj
     lappend taps $xr
-    return $xlink
 }
 set taps {}
-set xlink [tap_stage tap0_0_p tap0_0_n $xout]
+tap_stage tap0_0_p tap0_0_n $xdrive
 
 # delay cells
 foreach c $cellnames {
@@ -811,9 +830,10 @@ foreach c $cellnames {
     strips $m8 a rail
     via2 [gate $m7 [track A $ta(vbp)]] [track A $ta(vbp)]
     hwire metal2 $x2 [gate $m8 $yj] $yj 0.13
-    set xout [lindex [strips $m7 b $yj] 0]
-    strips $m8 b $yj
-    set xlink [tap_stage $tap_p $tap_n $xout]
+    set xlink [lindex [strips $m7 b [track A $ta(link)]] 0]
+    strips $m8 b [track A $ta(link)]
+    via2 $xlink [track A $ta(link)]
+    tap_stage $tap_p $tap_n $x2
 }
 
 # added stage closes the ring
@@ -872,6 +892,9 @@ for {set k 0} {$k <= 8} {incr k} {
             lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n]
         }
     }
+    if {$k == 0 || $k == 8} {
+        lappend columns_b [list end${k}_p end${k}_n]
+    }
 }
 row_columns B $columns_b
 set tb(jog) 0
@@ -898,6 +921,10 @@ for {set k 0} {$k <= 8} {incr k} {
     }
     pin b$k metal2 $xd $ybj
     lappend buffer_out $xd
+    if {$k == 0 || $k == 8} {
+        hwire metal2 $xd [gate_tap end${k}_p B $tb(jog)] $ybj 0.13
+        inverter end${k}_p end${k}_n B $tb(load)
+    }
 }
 
 
@@ -922,12 +949,22 @@ foreach u [concat $left $right] {
     via2 $xg [track C $tr(nref)]
     lappend trunk($tr(nref)) $xg
 }
-strips ref_diode a rail
-set x [lindex [strips ref_diode b [track C $tr(nref)]] 0]
-via2 $x [track C $tr(nref)]
-set xg [gate ref_diode [track C $tr(nref)]]
-via2 $xg [track C $tr(nref)]
-lappend trunk($tr(nref)) $x $xg
+# reference diode, masters and the copy into the vbn master: source on the
+# rail, drain and gate each on their own trunk
+proc mirror_device {name drain gate} {
+    global tr trunk
+    strips $name a rail
+    set xd [lindex [strips $name b [track C $tr($drain)]] 0]
+    via2 $xd [track C $tr($drain)]
+    set xg [gate $name [track C $tr($gate)]]
+    via2 $xg [track C $tr($gate)]
+    lappend trunk($tr($drain)) $xd
+    lappend trunk($tr($gate)) $xg
+}
+mirror_device ref_diode nref nref
+mirror_device master_n vbn vbn
+mirror_device master_p vbp vbp
+mirror_device copy_p vbn vbp
 
 for {set b 0} {$b < 5} {incr b} {
     set d dac_switch_$b
@@ -941,28 +978,6 @@ for {set b 0} {$b < 5} {incr b} {
     gate $d $ycode 0 0
     pin code$b metal1 [gate_x $d 0] $ycode
 }
-
-strips master_n a rail
-set x [lindex [strips master_n b [track C $tr(vbn)]] 0]
-via2 $x [track C $tr(vbn)]
-set xg [gate master_n [track C $tr(vbn)]]
-via2 $xg [track C $tr(vbn)]
-lappend trunk($tr(vbn)) $x $xg
-
-strips master_p a rail
-set x [lindex [strips master_p b [track C $tr(vbp)]] 0]
-via2 $x [track C $tr(vbp)]
-set xg [gate master_p [track C $tr(vbp)]]
-via2 $xg [track C $tr(vbp)]
-lappend trunk($tr(vbp)) $x $xg
-
-strips copy_p a rail
-set x [lindex [strips copy_p b [track C $tr(vbn)]] 0]
-via2 $x [track C $tr(vbn)]
-set xg [gate copy_p [track C $tr(vbp)]]
-via2 $xg [track C $tr(vbp)]
-lappend trunk($tr(vbn)) $x
-lappend trunk($tr(vbp)) $xg
 
 # reference resistor: its top head on nref, the bottom head is the iref pin
 set res_top [expr {$res_y + [lindex $res_metal 3] - 0.3}]
@@ -992,41 +1007,13 @@ foreach t [array names trunk] {
 pin nref metal3 [lindex [lsort -real $trunk($tr(nref))] 0] [track C $tr(nref)]
 
 
-# END DUMMY CAPACITORS on b0 and b8
-units default
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w [lindex $size(end_dummy_cap) 0] l [lindex $size(end_dummy_cap) 1]]
-units microns
-load $cap_cell
-select top cell
-box values {*}[box values]
-select clear
-select area metal3
-set cap_plate [select bbox]
-select clear
-load dl_core
-units microns
-snap internal
-
-set y_cap_band [expr {$rowinfo(B,vdd) + 2 * $rail_width + 0.8}]
-set cap_y [expr {$y_cap_band + 2.0 - [lindex $cap_plate 1]}]
-foreach k {0 8} {
-    set xd [lindex $buffer_out $k]
-    set cx [expr {$xd + 1.2}]
-    getcell $cap_cell child 0 0 parent [snap5 $cx] [snap5 $cap_y]
-    via2 $xd $ybl
-    via3 $xd $ybl
-    vwire metal4 $xd $ybl [expr {$cap_y}] 0.17
-    set xb [expr {$cx + [lindex $cap_plate 2] - 0.6}]
-    vwire metal3 $xb [expr {$cap_y + [lindex $cap_plate 1] + 0.2}] $y_cap_band 0.2
-    stack12 $xb $y_cap_band
-    if {$k == 8} {
-        # b8 also feeds the prescaler tap in row A
-        vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
-        via3 $xd [track A $ta(test_n)]
-        hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
-    }
-}
+# b8 also feeds the prescaler tap in row A
+set xd [lindex $buffer_out 8]
+via2 $xd $ybl
+via3 $xd $ybl
+vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
+via3 $xd [track A $ta(test_n)]
+hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
 
 
 # SUPPLIES
@@ -1035,7 +1022,7 @@ set x_vss_strap 1.5
 set x_vdd_strap $rowinfo(vdd_strap_left)
 set x_right [expr {max($rowinfo(A,x1), $rowinfo(B,x1), $rowinfo(C,x1))}]
 set ybottom [expr {$rowinfo(C,vss) - $rail_width}]
-set ytop [expr {$y_cap_band + 0.3}]
+set ytop [expr {$rowinfo(B,vdd) + $rail_width}]
 rect metal2 [expr {$x_vss_strap - 0.5}] $ybottom [expr {$x_vss_strap + 0.5}] $ytop
 rect metal2 [expr {$x_vdd_strap - 0.4}] $ybottom [expr {$x_vdd_strap + 0.4}] $ytop
 foreach row {A B C} {
@@ -1046,8 +1033,6 @@ foreach row {A B C} {
     via1 $x_vss_strap [expr {$yvss - 0.2}]
     via1 $x_vdd_strap [expr {$yvdd + 0.2}]
 }
-rect metal1 [expr {$x_vss_strap - 0.5}] [expr {$y_cap_band - 0.3}] $x_right [expr {$y_cap_band + 0.3}]
-via1 $x_vss_strap $y_cap_band
 pin vss metal2 $x_vss_strap [expr {$ybottom + 0.5}]
 pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
 
@@ -1057,7 +1042,7 @@ pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
 set ring_x0 [expr {$x_vss_strap - 1.5}]
 set ring_y0 [expr {$ybottom - 1.2}]
 set ring_x1 [expr {$x_right + 3.0}]
-set ring_y1 [expr {$cap_y + [lindex $cap_plate 3] + 1.5}]
+set ring_y1 [expr {$ytop + 1.2}]
 box values [snap5 $ring_x0] [snap5 $ring_y0] [snap5 $ring_x1] [snap5 $ring_y1]
 sky130::subconn_guard_draw
 foreach {xa ya xb yb} [list $ring_x0 $ring_y0 $ring_x1 $ring_y0  $ring_x0 $ring_y1 $ring_x1 $ring_y1 \
