@@ -1,43 +1,43 @@
 # SIZES
 # Total width, length and finger count of each device, as in cells/dl_core.spice
 # and cells/delay_cell.spice.
-set size(cell_starve_p)   {10 0.15 4}
-set size(cell_input_p)    {2 0.15 1}
-set size(cell_input_n)    {2.5 0.15 1}
-set size(cell_starve_n)   {12 0.25 6}
-set size(cell_plain_p)    {4 0.15 2}
-set size(cell_plain_n)    {2 0.15 1}
-set size(cell_load_p)     {5 0.15 2}
-set size(cell_pull_n)     {2 0.15 1}
+set size(cell_starve_p)   {7.8 0.15 1}
+set size(cell_input_p)    {2.5 0.15 1}
+set size(cell_input_n)    {0.85 0.15 1}
+set size(cell_starve_n)   {2.5 0.15 1}
+set size(cell_plain_p)    {1 0.15 1}
+set size(cell_plain_n)    {0.85 0.15 1}
+set size(cell_load_p)     {2 0.15 1}
+set size(cell_pull_n)     {1.25 0.15 1}
 
 set size(ref_res)         {1 2}
 set size(ref_diode)       {4 1 1}
-set size(base)            {17.92 1 32}
-set size(dac_mirror)      {{0.56 1 1} {1.12 1 2} {2.24 1 4} {4.48 1 8} {8.96 1 16}}
+set size(base)            {34.83 1 27}
+set size(dac_mirror)      {{1.29 1 1} {2.58 1 2} {5.16 1 4} {10.32 1 8} {20.64 1 16}}
 set size(dac_switch)      {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
-set size(master_p)        {5 0.15 2}
-set size(copy_p)          {5 0.15 2}
-set size(master_n)        {4 0.25 2}
+set size(master_p)        {2.7 0.15 1}
+set size(copy_p)          {2.7 0.15 1}
+set size(master_n)        {0.86 0.15 1}
 
 set size(mux_inv_p)       {1 0.15 1}
 set size(mux_inv_n)       {0.42 0.15 1}
 set size(mux_gate_p)      {2 0.15 1}
 set size(mux_gate_n)      {1 0.15 1}
 
-set size(t0_plain_p)      {4 0.15 2}
-set size(t0_plain_n)      {2 0.15 1}
-set size(t0_load_p)       {5 0.15 2}
-set size(t0_pull_n)       {2 0.15 1}
+set size(t0_plain_p)      {1 0.15 1}
+set size(t0_plain_n)      {0.85 0.15 1}
+set size(t0_load_p)       {2 0.15 1}
+set size(t0_pull_n)       {1.25 0.15 1}
 
-set size(added_starve_p)  {10 0.15 4}
-set size(added_input_p)   {2 0.15 1}
-set size(added_input_n)   {2.5 0.15 1}
-set size(added_starve_n)  {12 0.25 6}
+set size(added_starve_p)  {7.8 0.15 1}
+set size(added_input_p)   {2.5 0.15 1}
+set size(added_input_n)   {0.85 0.15 1}
+set size(added_starve_n)  {2.5 0.15 1}
 
 # one {p n} pair a stage, input first
-set size(tap_stages)      {{{1.2 0.15 1} {0.5 0.15 1}}
-                           {{3 0.15 1} {1.2 0.15 1}}
-                           {{8 0.15 2} {3.2 0.15 2}}}
+set size(tap_stages)      {{{1.09 0.15 1} {0.6 0.15 1}}
+                           {{2.5 0.15 1} {0.9 0.15 1}}
+                           {{8 0.15 2} {2.9 0.15 2}}}
 # the tap inverters of a source unit (b0) and of a sink unit (b8)
 set size(end_dummy_0)     {{10 0.15 2} {4 0.15 2}}
 set size(end_dummy_8)     {{3 0.15 1} {2 0.15 1}}
