@@ -8,54 +8,57 @@ The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's de
 
 Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
 
-- Bias row (bottom): the iref resistor, then the 63 mirror units of the base current (32) and the five DAC bits (31) spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
-- Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer. The plain-inverter node reaches the pseudo-nMOS gate on the jog track and the first tap stage on metal3 along the tap track, the cell output goes on to the next cell on metal3 along the link track, and the first stage's output rises on metal4 to the tap row. The cells sit at one pitch of 14.09 um, set by the cell's own columns. The dummy cells have the same columns, every terminal on its rail.
+- Bias row (bottom): the iref resistor, then the 58 mirror units of the base current (27) and the five DAC bits (31), spread evenly over both sides of the reference diode, 29 on each side. The odd base unit goes to the left side and the bit-0 unit to the right, so the sides come out even, and a dummy unit ends each side. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
+- Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer. The plain-inverter node reaches the pseudo-nMOS gate on the jog track and the first tap stage on metal3 along the tap track, the cell output goes on to the next cell on metal3 along the link track, and the first stage's output rises on metal4 to the tap row. The cells sit at one pitch of 10.25 um, five columns of 2.05 um, which is the least that single-finger devices with their own guard rings allow. The second and third tap stages (4.62 um) fit inside it. The dummy cells have the same columns, every terminal on its rail.
 - Tap row (top): the second and third stages of the nine tap buffers, each above its own cell, and after b0 and b8 the end dummies, the tap inverters of a source unit and of a sink unit.
 
-Fingered devices of length 0.25 um and more have a gate contact at both ends of each finger. Both rows of contacts are joined on metal1, because a lone contact is under the first-metal minimum area, and a fingered device in series with another gets its own source and drain straps before the link.
+Every device of the cell, the T0 driver and the added stage has one finger, as in the schematic. The 7.8 um starving pMOS sets the height of the delay row's upper half, and the bias row sets the width of the core: its 60 units of l = 1 um, each in its own guard ring, reach 202 um from the left edge against the 133 um of the delay row. Only the bias nets run the full width, and their capacitance does not slow the ring.
+
+The script also handles fingered devices of length 0.25 um and more (gate contacts at both ends of each finger, both rows joined on metal1) and straps a fingered device before its series link, although no such device is in the present sizes.
 
 | Figure | Value |
 |---|---|
-| Size | 224.4 x 56.3 um |
-| Area (signoff figure dl_core.area_um2) | 12643 um² |
-| Cell pitch | 14.09 um |
-| Wiring capacitance (dl_core.wiring_fF) | 959 fF |
+| Size | 205.4 x 61.8 um |
+| Area (signoff figure dl_core.area_um2) | 12697 um² |
+| Cell pitch | 10.25 um |
+| Wiring capacitance (dl_core.wiring_fF) | 842 fF |
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
-doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python module with the kit's layer properties (sky130A.lyp), 1400 by 380 pixels.
+doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python module with the kit's layer properties (sky130A.lyp), 1400 by 420 pixels.
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit bbe708e passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) still applies and is caught by LVS.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 7f52b3d passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) applies to the script without offset and is caught by LVS. The figures in the table above come from the report of that run.
 
 ## Wiring
 
 Wiring capacitance of the nodes of one cell, summed over every extracted capacitor on the net (build/extracted/dl_core.spice from `signoff extract`):
 
-| Node | First cut, commit 90797c8 layout (fF) | Plain-node taps, commit bbe708e (fF) |
-|---|---|---|
-| cell output (t1) | 7.4 | 6.6 |
-| T0 output (t0) | 8.9 | 8.6 |
-| first stage (stage1) | 4.7 | 6.0 |
-| plain node (s1, the tap) | 3.1 | 6.6 |
-| starving drains (rail_n, rail_p) | 1.3, 3.2 | 3.9, 3.3 |
-| first tap stage output, riser to the tap row (tap1_1) | | 5.8 |
+| Node | First cut, commit 90797c8 layout (fF) | Plain-node taps, commit bbe708e (fF) | First-cut cell on plain-node taps, commit 7f52b3d (fF) |
+|---|---|---|---|
+| cell output (t1) | 7.4 | 6.6 | 5.7 |
+| T0 output (t0) | 8.9 | 8.6 | 7.1 |
+| first stage (stage1) | 4.7 | 6.0 | 4.7 |
+| plain node (s1, the tap) | 3.1 | 6.6 | 5.6 |
+| starving drains (rail_n, rail_p) | 1.3, 3.2 | 3.9, 3.3 | 1.3, 3.2 |
+| first tap stage output, riser to the tap row (tap1_1) | | 5.8 | 6.3 |
 
-Most of it comes from the channel: every gate line and drain strip crosses seven tracks, and the cell output runs one pitch on metal3. The devices of a cell load each node with 5 to 15 fF, so the wiring is a third to a half of every node.
+Most of it comes from the channel: every gate line and drain strip crosses seven tracks, and the cell output runs one pitch on metal3. The cell's switching devices are 0.85 to 2.5 um wide and load each node with a few fF, so at the present sizes the wiring is about half of every node. The ring's return (ring_back, from the added stage to the input mux along the whole delay row on metal3) carries 27.8 fF, which slows the test-mode ring but not the windows.
 
 ## Cell delay, schematic against extracted
 
 D is the mean cell delay from dl_core_sweep (`python3 -m hutch_pulse.records windows`, with --core build/extracted/dl_core.spice for the extracted core), 25 C, 1.8 V.
 
-| Corner, code | First cut, schematic | First cut, extracted (commit 90797c8) | Plain-node taps, schematic | Plain-node taps, extracted (commit bbe708e) |
+| Sizes, layout | tt, code 15, schematic | tt, code 15, extracted | ss, code 31, schematic | ss, code 31, extracted |
 |---|---|---|---|---|
-| tt, code 15 | 103.9 ps | 212.0 ps | 129.2 ps | 219.5 ps |
-| ss, code 31 | 105.9 ps | 218.5 ps | 129.5 ps | 228.1 ps |
+| First cut, commit 90797c8 | 103.9 ps | 212.0 ps | 105.9 ps | 218.5 ps |
+| Plain-node taps, commit bbe708e | 129.2 ps | 219.5 ps | 129.5 ps | 228.1 ps |
+| First-cut cell on plain-node taps, commit 7f52b3d | 95.0 ps | 199.9 ps | 106.6 ps | 225.7 ps |
 
 The first cut's figures came from the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays), which measures D on the buffered taps as dl_core_sweep does on t0 and t8.
 
-The extracted cell delay is still about 1.7 times the schematic one, and window 1 on the extracted core misses the aims of the note "Taps on the plain-inverter node" by about a factor of two. That note records the size sets tried and why the power of the first cut bounds them.
+On the present sizes the extracted cell delay is 2.1 times the schematic one at both points. The cell's devices are small, so the 5 to 7 fF of wire on each node weighs more than it did on the wider set of commit bbe708e (1.7 times), although the extracted D itself is 19.6 ps shorter at tt, code 15 and 2.4 ps shorter at ss, code 31. The windows and ring frequencies of both views, and what they mean for the aims, are in the note "Taps on the plain-inverter node".
 
 ## First cut on the extracted core
 

@@ -117,6 +117,39 @@ Fitting window 1 = U + S / I over codes 0 and 31 (I = 32 + code) gives an unstar
 
 Reaching 104 ps at code 15 with U = 80 ps would need S / I near 24 ps, about five times the current of set 7 at code 15. Most of the supply power is static: in set 7 the idle supply current is 0.88 or 1.04 mA (four or five pseudo-nMOS outputs low), of which 0.165 mA is each pseudo-nMOS load and 0.22 mA the two masters. Raising the current therefore raises the power almost in proportion (set 4: 1.8 times the current, 3.23 mW), and the first cut's 2.36 mW caps it.
 
+## First-cut cell on the extracted core
+
+The cell, the T0 driver and the added stage went back to the first cut's sizes, with a base of 27 units of 1.29 x 1 um, masters of 2.7 um (XM13, XM14) and 0.86 um (XM15), and tap buffers of 1.09 / 0.6, 2.5 / 0.9 and 8 / 2.9 um. The layout of commit 7f52b3d draws these sizes and passes DRC and LVS (note "dl_core layout", section "Checks").
+
+`python3 -m hutch_pulse.records windows --corner C --codes 0 15 31` (dl_core_sweep, 25 C, 1.8 V) on the schematic, and with `--core` on the extraction of commit 7f52b3d (`signoff extract signoff/hutch_pulse_core.toml dl_core`):
+
+| Corner, view | Code | D (ps) | Window 1 (ps) | Window 2 (ps) | Ring (MHz) |
+|---|---|---|---|---|---|
+| tt, schematic | 0 / 15 / 31 | 105.7 / 95.0 / 90.9 | 125.3 / 101.2 / 89.0 | 89.4 / 91.7 / 95.3 | 495.8 / 550.5 / 574.8 |
+| tt, extracted | 0 / 15 / 31 | 220.8 / 199.9 / 192.0 | 264.3 / 213.0 / 186.7 | 187.3 / 192.4 / 200.9 | 224.0 / 246.8 / 256.5 |
+| ss, schematic | 0 / 15 / 31 | 120.8 / 110.0 / 106.6 | 138.8 / 112.7 / 100.8 | 106.9 / 110.8 / 115.5 | 432.6 / 473.8 / 488.8 |
+| ss, extracted | 0 / 15 / 31 | 255.1 / 232.9 / 225.7 | 300.5 / 242.8 / 215.3 | 221.1 / 229.6 / 240.5 | 193.5 / 211.1 / 217.4 |
+| ff, schematic | 0 / 15 / 31 | 93.8 / 83.7 / 79.4 | 113.9 / 92.1 / 80.7 | 76.4 / 77.5 / 80.1 | 560.5 / 627.2 / 660.6 |
+| ff, extracted | 0 / 15 / 31 | 194.1 / 175.1 / 167.3 | 233.1 / 188.5 / 164.7 | 163.6 / 166.6 / 172.9 | 255.5 / 282.9 / 295.9 |
+
+| Corner, code | D schematic (ps) | D extracted (ps) |
+|---|---|---|
+| tt, code 15 | 95.0 | 199.9 |
+| ss, code 31 | 106.6 | 225.7 |
+
+D on the drawn core is 2.1 times the schematic's at every corner and code run, and the ring runs 2.2 times slower. Every node of the cell carries 5 to 7 fF of wire against a few fF of device load, and the test-mode ring also drives the 28 fF of the ring's return along the delay row (note "dl_core layout", section "Wiring").
+
+Against the aims, on the codes run:
+
+| Aim | Schematic | Extracted | Met on the extracted core |
+|---|---|---|---|
+| tt, about 104 ps at a code from 12 to 19 | 101.2 ps at code 15 | 213.0 ps at code 15 | no |
+| ss, 104 ps or less by code 28 | 100.8 ps at code 31 (code 28 not run) | 215.3 ps at code 31 | no |
+| ff, 104 ps or more at code 3 | 113.9 ps at code 0, 92.1 ps at code 15 (code 3 not run) | 233.1 ps at code 0, 188.5 ps at code 15 | yes, from the codes on either side |
+| step of at most 3 % per code | not run at neighbouring codes | not run at neighbouring codes | not measured |
+
+Window 1 / D runs from 1.15 to 1.21 at code 0 down to 0.95 to 1.02 at code 31 in both views, so window 1 moves with the code faster than D. On the extracted core the ring at code 31 reaches 256.5 MHz at tt, about half of the 502 MHz that the trim needs, while the schematic ring covers it.
+
 ## What is left
 
-The aims of window 1 on the extracted core are missed at every corner, by about a factor of two (table above). The schematic windows now follow D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.
+The aims of window 1 on the extracted core are missed at tt and ss by about a factor of two, for the size set of commit bbe708e and for the first-cut cell drawn at commit 7f52b3d (tables above). For the set of commit bbe708e the schematic windows followed D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.
