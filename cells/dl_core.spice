@@ -7,33 +7,33 @@ XR1 iref nref sky130_fd_pr__res_generic_po w=1 l=2
 XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BASE MIRROR AND DAC
-* base current, 27 units, so that one code moves the current by 3 % or less
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.83 l=1 nf=27 ad=5.051 as=5.425 pd=42.74 ps=45.9
-* 1 unit, about 6.5 uA
-XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=1 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
+* base current, 20 units, so that one code moves the current by 5 % or less
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.4 l=1 nf=20 ad=4.988 as=5.487 pd=40.2 ps=44.22
+* 1 unit, about 8.6 uA
+XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units
-XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=1 nf=2 ad=0.3741 as=0.7482 pd=3.16 ps=6.32
+XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=1 nf=2 ad=0.4988 as=0.9976 pd=4.02 ps=8.04
 XM6 vbp code1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units
-XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=1 nf=4 ad=0.7482 as=1.122 pd=6.32 ps=9.48
+XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=1 nf=4 ad=0.9976 as=1.496 pd=8.04 ps=12.06
 XM8 vbp code2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units
-XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=10.32 l=1 nf=8 ad=1.496 as=1.871 pd=12.64 ps=15.8
+XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 nf=8 ad=1.995 as=2.494 pd=16.08 ps=20.1
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
-XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=20.64 l=1 nf=16 ad=2.993 as=3.367 pd=25.28 ps=28.44
-* code switch, a few mV at 50 uA
+XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=27.52 l=1 nf=16 ad=3.99 as=4.489 pd=32.16 ps=36.18
+* code switch, 16 units
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, starving pMOS scaled down 2.9 times
-* about 9 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
+* master of every vbp device, starving pMOS scaled down 5 times
+* 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
 XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 * copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
 XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
-* master of every vbn device, starving nMOS scaled down 2.9 times
-* about 34 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
+* master of every vbn device, starving nMOS scaled down 5 times
+* 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
 XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
 
 * INPUT MUX

@@ -12,8 +12,8 @@ set size(cell_pull_n)     {1.25 0.15 1}
 
 set size(ref_res)         {1 2}
 set size(ref_diode)       {4 1 1}
-set size(base)            {34.83 1 27}
-set size(dac_mirror)      {{1.29 1 1} {2.58 1 2} {5.16 1 4} {10.32 1 8} {20.64 1 16}}
+set size(base)            {34.4 1 20}
+set size(dac_mirror)      {{1.72 1 1} {3.44 1 2} {6.88 1 4} {13.76 1 8} {27.52 1 16}}
 set size(dac_switch)      {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
 set size(master_p)        {2.7 0.15 1}
 set size(copy_p)          {2.7 0.15 1}
