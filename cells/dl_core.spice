@@ -8,7 +8,7 @@ XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * BASE MIRROR AND DAC
 * base current, 20 units, so that one code moves the current by 5 % or less
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.4 l=1 nf=20 ad=4.988 as=5.487 pd=40.2 ps=44.22
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.4 l=1 nf=20 ad=4.988 as=5.487 pd=40.26 ps=44.28
 * 1 unit, about 8.6 uA
 XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,18 +23,18 @@ XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 nf=8 ad=1.995 as=2.494
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
 XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=27.52 l=1 nf=16 ad=3.99 as=4.489 pd=32.16 ps=36.18
-* code switch, 16 units
+* code switch, a few mV at 50 uA
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
 * master of every vbp device, starving pMOS scaled down 5 times
 * 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
-XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
-* copies the DAC current into the vbn diode, but runs in triode at vdd - vbn = 0.6 V and passes 65 to 85 % of it
-XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
+* copies the DAC current into the vbn diode, in triode where vdd - vbn falls to 0.4 V (1.62 V)
+XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 * master of every vbn device, starving nMOS scaled down 5 times
 * 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
 
 * INPUT MUX
 XM16 test_n test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,7 +50,7 @@ XM21 line_in test ring_back vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap
 XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * DELAY LINE
@@ -65,10 +65,10 @@ XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
-XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 nf=2 ad=1.697 as=3.393 pd=12.28 ps=24.56
 XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08
 
 * TAP BUFFERS
 * first stage on the plain-inverter node, so it loads the cell with about 3 fF
