@@ -23,17 +23,17 @@ XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 nf=8 ad=1.995 as=2.494
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
 XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=27.52 l=1 nf=16 ad=3.99 as=4.489 pd=32.16 ps=36.18
-* code switch, a few mV at 50 uA
+* code switch, 16 units
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, starving pMOS scaled down 5 times
-* 12 mV sigma Vt by the kit's mismatch model, 3.5 % of the current
+* master of every vbp device, starving pMOS scaled down 2.9 times
+* about 7.4 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
 XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 * copies the DAC current into the vbn diode, in triode where vdd - vbn falls to 0.4 V (1.62 V)
 XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
-* master of every vbn device, starving nMOS scaled down 5 times
-* 44 mV sigma Vt by the kit's mismatch model, 14 % of the current of every cell
+* master of every vbn device, starving nMOS scaled down 2.9 times
+* about 27 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
 XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
 
 * INPUT MUX
