@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, and the plan was fixed before the first cut. A second review of the plan, again by reading only, raised five more cases (C1 to C5). A review of the first cut raised R8 to R17, and the third output chain, a change of architecture (a reference in pg_cascode and a gate-oxide source capacitor in the balun), was reviewed from the specification and its changed plan alone before it landed, which raised R18 to R24 by arithmetic on the kit's model parameters. The table keeps each finding, what we did about it, the test or run that covers it, and what the first cut measured. Every figure is schematic unless marked extracted, from the run named in the last column.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by reading and arithmetic, and the plan was fixed before the first cut. A second review of the plan, again by reading only, raised five more cases (C1 to C5). A review of the first cut raised R8 to R17, and the third output chain, a change of architecture (a reference in pg_cascode and a gate-oxide source capacitor in the balun), was reviewed from the specification and its changed plan alone before it landed, which raised R18 to R24 by arithmetic on the kit's model parameters. The move of the delay line's taps to the plain-inverter node, a change of tap scheme, was reviewed the same way from the specification and its changed plan, with small decks of the reviewer's own on the kit, and raised R27 to R34. The table keeps each finding, what we did about it, the test or run that covers it, and what the first cut measured. Every figure is schematic unless marked extracted, from the run named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The replica now copies one finger of each device: fourteen 5 um switch copies in series and one 1.1 um lvt finger of a 28-finger lvt cascode, with about 80 uA a half. pulse_cascode tracks within 4 % over tt, ss, ff and the hot corners. With vb at 0.57 vdd and 0.25 um followers the crossing gives 84.5 mV at N = 1.
      - amplitude_high at every corner; the crossings record; ``make tx CORNER=ff TEMP=85 VDD=1.62`` with N = 1 and N = 8 (doc/notes/sink-replica-bins.md).
+   * - R27
+     - Window 1 (the N = 1 lobe) now rests on the b0 and b1 tap buffers, the T0 driver's pull-up and cell 1's starving nMOS, none of which the test-mode ring averages. On the reviewer's deck (tt_mm, 24 seeds, plan sizes) the skew of the b0 and b1 buffer chains alone had a sigma of about 6 ps, 5.8 % of a 104 ps window, and f_c after an ideal trim a sigma of 2.2 to 3.9 %.
+     - serious
+     - Masters 2.6 times the first cut's area (XM15 from 0.5 to 1.29 um) and starving devices 1.5 times wider. The buffer first stages keep the first cut's 1.09 / 0.6 um: a first stage of 2.4 / 1.0 um lengthened both windows by about 11 ps on a development copy and was not kept. Not closed.
+     - trim_accuracy_mismatch (eight fixed-seed samples at tt); figures in the README and signoff/pending.
+   * - R28
+     - The ring averages the odd windows, which speed up with the current, and the even ones, which slow down with it, so a K measured at tt mispredicts f_c at ss and ff: by the plan's own table the search would pick code 13 at ss where 10.9 is right, and land 5.6 to 9.7 % high.
+     - serious
+     - K is calibrated at ss, tt and ff (``make calibrate CORNER=``) and read at the code and at the counted ring, linear between the corners' curves (hutch_pulse.search.K_TABLES, doc/notes/trim-k-over-code.md).
+     - trim_accuracy at tt, ss and ff.
+   * - R29
+     - At ss, -40 C, 1.62 V the trim error of R28 and the held-code drift of window 1 (-7.1 %, f_c up) add to about 4.5 GHz, and one sigma of mismatch takes it past 4.6 GHz.
+     - serious
+     - R28, then the held code is run at the corner itself.
+     - centre_frequency at ss (tx at -40 C, 1.62 V, held code) and centre_frequency_ss_hot.
+   * - R30
+     - With a base of 16 units the first codes step by 4 to 5 % in window 1, ff had only 3 to 4 codes below its pick, and the search now adds current when f_c is low, where before it took it away.
+     - moderate
+     - A base of 20 units of 8.6 uA and a 31-unit DAC: ``make calibrate`` at the three corners puts 4.0 GHz near code 8 at tt, code 18 at ss and between codes 3 and 4 at ff, with f_c steps of 1.0, 0.7 and 1.5 % a code there. The search takes its direction from the calibration, and its tests run both directions (tests/test_search.py).
+     - trim_step at every corner; the calibration tables in hutch_pulse/search.py.
+   * - R31
+     - N = 8 is not trimmed, and the odd and even windows differ (104 against 100 ps at tt, 98 against 116 ps at ss in the reviewer's model), which moves the N = 8 peak but fails no row.
+     - minor
+     - Printed rather than changed: tx prints the N = 8 centre and its shift from N = 1, and the window record prints window 2 beside window 1.
+     - tx at every corner (fc_n8_shift_pct); ``make record RECORD=windows``.
+   * - R32
+     - The changed plan described an odd unit as active with b(k-1) high and b(k) low, which is its settled state, not its window. Built that way, unit 1 would sink current for about 5 ns.
+     - minor
+     - The units were not changed: odd units conduct while b(k-1) and b(k) are both high, even units while both are low, and b(k) keeps its polarity on the new taps.
+     - function at every corner (tx decodes every symbol).
+   * - R33
+     - b0 now switches one pseudo-nMOS edge earlier, so window 1 could open on the demultiplexer's select rather than on b0.
+     - minor
+     - Measured: selh reaches 90 % 260 ps before b0 at ss, -40 C, 1.62 V and code 31, and 129 ps before it at ff, 85 C, 1.98 V and code 4 (whole macro, schematic, a development run of the transmit deck with selh and b0 saved).
+     - function at every corner.
+   * - R34
+     - vbp could fall near the DAC's saturation voltage at the top codes at ss and 1.62 V. With the first widening of the base it fell to 0.10 V at ss, -40 C, 1.62 V, code 31.
+     - moderate
+     - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for at code 31, so the DAC loses current at that one point; the held code at ss lies near code 18.
+     - centre_frequency at ss at the held code.

@@ -24,24 +24,30 @@ Window 1 was about 75 % starved (26 ps unstarved at tt). At a held code it drift
 
 ## Design
 
+The sizes below are those of the transmitter's schematic and of the drawn core (cells/delay_cell.spice, cells/dl_core.spice, layout/dl_core.tcl).
+
 | Part | Sizes (p / n, um, l = 0.15 unless given) | Reason |
 |---|---|---|
-| tap buffer, first stage | 1.2 / 0.5 | loads the plain node with about 3 fF |
-| tap buffer, second stage | 3 / 1.2 | fanout about 2.5, and the 6 fF riser to the tap row |
-| tap buffer, third stage | 8 / 3.2, two fingers | 25 to 35 fF of unit inputs and wire |
-| end dummy on b0 | 10 / 4, two fingers | ta inverter of a source unit, so b0 carries the load of b1 |
-| end dummy on b8 | 3 / 2 | ta inverter of a sink unit, so b8 carries the load of b2 |
-| base mirror, DAC unit | 32 units and a 31-unit DAC of 0.56 x 1 um | one code moves the current by 3.1 % at code 0 and less above |
-| vbp master XM13, copy XM14 | 5, two fingers each | two fingers of the cells' pMOS starving devices |
-| vbn master XM15 | 4, two fingers, l = 0.25 | two fingers of the cells' nMOS starving devices |
-| cell starving pMOS XM1, nMOS XM4 | 10, four fingers / 12, six fingers, l = 0.25 | |
-| cell switches XM2, XM3 | 2 / 2.5 | XM3 wide, so XM4 and not the ramp on its gate sets the fall |
-| plain inverter XM5, XM6 | 4, two fingers / 2 | drives the tap node and its wire, unstarved |
-| pseudo-nMOS XM7, XM8 | 5, two fingers / 2 | XM7 is 0.17 mA static while the output is low |
+| cell starving pMOS XM1, nMOS XM4 | 11.7 in two fingers / 3.75 | 2.9 times the masters, at half again the first cut's width, so that vbp keeps headroom at 1.62 V |
+| cell switches XM2, XM3, plain inverter XM5, XM6 | 2.5 / 0.85, 1 / 0.85 | first cut |
+| pseudo-nMOS XM7 on vbp, XM8 | 3 / 1.25 | XM7 at half again the first cut's width, with XM1 |
+| T0 driver, added stage | as the cell's last two stages, and as its starved inverter | T0 has the edges of every tap |
+| masters XM13, XM14, XM15 | 4.05, 4.05 / 1.29 | 2.6 times the first cut's area, for matching |
+| base mirror, DAC unit | 20 units and a 31-unit DAC of 1.72 x 1 um, 8.6 uA a unit | trim range from ss to ff with codes to spare |
+| tap buffer stages | 1.09 / 0.6, 2.5 / 0.9, 8 / 2.9 (two fingers) | the first cut's first stage, then sized for 25 to 35 fF |
+| end dummy on b0, b8 | 10 / 4 (two fingers), 3 / 2 | the ta inverter of a source unit and of a sink unit |
 
-The T0 driver has the plain and pseudo-nMOS stages of the cell, and the added stage the cell's starved inverter. The 74 fF MIM end dummies are gone, so window 1 no longer follows the cap corner. The prescaler tap and the test-mode ring (27 inversions) are unchanged.
+The buffer stages keep the first cut's ratio of pMOS to nMOS in the first stage (1.09 / 0.6). With 1.2 / 0.5 (the first size set below) the b1 path, which starts on a rising plain node, was slower than the b0 path by enough to lengthen window 1 by about 20 ps and shorten window 2 by as much (development copy, dl_core_sweep, tt, 25 C, 1.8 V). A first stage of 2.4 / 1.0, which would halve its offset, lengthened both windows by about 11 ps and was not kept.
 
-Mismatch of the masters, by the kit's model (100 diode-connected copies at one gate voltage, tt_mm, seed 1, 25 C, on a development deck): 2.65 % sigma of the current for XM13 at 129 uA and 3.16 % for XM15 at 128 uA, against 14.8 % for the first cut's XM15 (0.5 x 0.15 um at 70 uA). At tt, code 15 (extracted, dl_core_taps) vbp is 0.776 V and vbn 0.901 V, so XM13 has 1.02 V across it and XM14 0.90 V.
+Window 1 at 25 C and 1.8 V (`python3 -m hutch_pulse.records windows --corner C --codes 0 8 16 24 31`, dl_core_sweep, schematic, on a development copy with these sizes):
+
+| Corner | Window 1, code 0 / 8 / 16 / 24 / 31 (ps) | Window 2, code 0 / 31 (ps) | Ring, code 0 / 31 (MHz) |
+|---|---|---|---|
+| tt | 121.8 / 103.1 / 91.8 / 84.2 / 79.3 | 90.5 / 102.4 | 501.8 / 583.2 |
+| ss | 134.2 / 113.7 / 101.4 / 93.5 / 88.6 | 108.5 / 126.7 | 438.1 / 491.1 |
+| ff | 111.8 / 95.4 / 85.2 / 78.2 / 73.5 | 77.3 / 84.0 | 564.2 / 674.4 |
+
+Window 1 follows the starving current at every corner, and window 2 (the even windows, a pseudo-nMOS fall and a starved rise) grows slowly with the code, because the pull-down of the pseudo-nMOS stage fights a stronger pull-up. At ss the two nearly cancel in the ring above code 16, so the count hardly moves there (see the trim note, "The trim takes K over the code").
 
 ## Aims and results
 
