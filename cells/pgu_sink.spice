@@ -40,6 +40,6 @@ XMDLN gate_l window_l_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 XMDLP gate_l window_l_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch on edge
 
 * SWITCH L
-XMOL pgn gate_l vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ ratio 1.9 after cascode compression
+XMOL pgn gate_l vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ratio 1.9 at tt, 2.2 when slow and hot at 1.62 V
 
 .ends pgu_sink

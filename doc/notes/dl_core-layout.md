@@ -8,13 +8,13 @@ The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's de
 
 Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
 
-- Bias row (bottom): the iref resistor, then the 58 mirror units of the base current (27) and the five DAC bits (31), spread evenly over both sides of the reference diode, 29 on each side. The odd base unit goes to the left side and the bit-0 unit to the right, so the sides come out even, and a dummy unit ends each side. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
+- Bias row (bottom): the iref resistor, then the 51 mirror units of the base current (20) and the five DAC bits (31), spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
 - Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer. The plain-inverter node reaches the pseudo-nMOS gate on the jog track and the first tap stage on metal3 along the tap track, the cell output goes on to the next cell on metal3 along the link track, and the first stage's output rises on metal4 to the tap row. The cells sit at one pitch of 10.25 um, five columns of 2.05 um, which is the least that single-finger devices with their own guard rings allow. The second and third tap stages (4.62 um) fit inside it. The dummy cells have the same columns, every terminal on its rail.
 - Tap row (top): the second and third stages of the nine tap buffers, each above its own cell, and after b0 and b8 the end dummies, the tap inverters of a source unit and of a sink unit.
 
-Every device of the cell, the T0 driver and the added stage has one finger, as in the schematic. The 7.8 um starving pMOS sets the height of the delay row's upper half, and the bias row sets the width of the core: its 60 units of l = 1 um, each in its own guard ring, reach 202 um from the left edge against the 133 um of the delay row. Only the bias nets run the full width, and their capacitance does not slow the ring.
+Every device of the cell, the T0 driver and the added stage has one finger, as in the schematic, except the starving pMOS (11.7 um in two fingers), which sets the height of the delay row's upper half. The bias row sets the width of the core: its units of l = 1 um, each in its own guard ring, run well past the 133 um of the delay row. Only the bias nets run the full width, and their capacitance does not slow the ring.
 
-The script also handles fingered devices of length 0.25 um and more (gate contacts at both ends of each finger, both rows joined on metal1) and straps a fingered device before its series link, although no such device is in the present sizes.
+The script also handles fingered devices of length 0.25 um and more (gate contacts at both ends of each finger, both rows joined on metal1) and straps a fingered device before its series link.
 
 | Figure | Value |
 |---|---|

@@ -156,6 +156,26 @@ Against the aims, on the codes run:
 
 Window 1 / D runs from 1.15 to 1.21 at code 0 down to 0.95 to 1.02 at code 31 in both views, so window 1 moves with the code faster than D. On the extracted core the ring at code 31 reaches 256.5 MHz at tt, about half of the 502 MHz that the trim needs, while the schematic ring covers it.
 
+## Final size set on the extracted core
+
+The transmitter's size set (section "Design": starving devices 1.5 times the first cut's, base of 20 units of 1.72 x 1 um) was drawn from layout/dl_core.tcl with its parameters set to those sizes, passed DRC and LVS (`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults`), and was extracted with `signoff extract signoff/hutch_pulse_core.toml dl_core`. `python3 -m hutch_pulse.records windows --corner C --codes 0 15 31`, with and without `--core` on that extraction (dl_core_sweep, 25 C, 1.8 V):
+
+| Corner, view | D, code 0 / 15 / 31 (ps) | Window 1 | Window 2 | Ring (MHz) |
+|---|---|---|---|---|
+| tt, schematic | 104.6 / 92.7 / 89.7 | 121.8 / 92.9 / 79.3 | 90.5 / 95.0 / 102.4 | 501.8 / 564.8 / 583.2 |
+| tt, extracted | 218.4 / 195.3 / 190.0 | 256.9 / 195.5 / 165.9 | 189.3 / 199.5 / 216.4 | 226.4 / 252.4 / 259.1 |
+| ss, schematic | 119.5 / 107.8 / 106.2 | 134.2 / 102.6 / 88.6 | 108.5 / 116.2 / 126.7 | 438.1 / 484.1 / 491.1 |
+| ss, extracted | 251.3 / 228.0 / 225.1 | 288.9 / 219.8 / 188.3 | 224.1 / 241.0 / 264.6 | 196.5 / 215.6 / 218.0 |
+| ff, schematic | 93.2 / 81.7 / 77.9 | 111.8 / 86.1 / 73.5 | 77.3 / 79.5 / 84.0 | 564.2 / 642.8 / 674.4 |
+| ff, extracted | 193.8 / 171.8 / 164.9 | 230.5 / 177.1 / 150.3 | 165.6 / 170.6 / 181.5 | 255.7 / 288.2 / 300.1 |
+
+| Corner, code | D schematic (ps) | D extracted (ps) |
+|---|---|---|
+| tt, code 15 | 92.7 | 195.3 |
+| ss, code 31 | 106.2 | 225.1 |
+
+The drawn core is again 2.1 times slower than the schematic, and window 1 / D follows the same course over the codes in both views.
+
 ## What is left
 
-The aims of window 1 on the extracted core are missed at tt and ss by about a factor of two, for the size set of commit bbe708e and for the first-cut cell drawn at commit 7f52b3d (tables above). For the set of commit bbe708e the schematic windows followed D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.
+The aims of window 1 on the extracted core are missed at tt and ss by about a factor of two, for the size set of commit bbe708e, for the first-cut cell drawn at commit 7f52b3d and for the final size set (tables above). The transmitter therefore stays on the schematic core. For the set of commit bbe708e the schematic windows followed D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.

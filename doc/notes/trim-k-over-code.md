@@ -19,3 +19,25 @@ Rings are taken from the 24-cycle count (1.7 % a count). The ring speeds up with
 At one code, K = f_c / f_ring is nearly the same at every corner: 11.79, 11.57 and 10.50 at code 0 and 7.90, 7.79 and 7.52 at code 16 (tt, ss, ff), because window 1 / D is mostly a function of the starving current. At one count it is not (count 45 is code 0 at tt, K 11.8, and about code 6 at ss, K 9.8). So the trim takes K from a table over the code, measured at tt by `make calibrate` (the search deck's ring from its div_out edges, the trim bench's pulse check), and predicts f_c at each step as K(code) times the counted ring. The prediction falls with the code, so the five-step search runs on the predicted period 1 / f_c, which rises with it, and the neighbour check keeps the code whose prediction lies nearer 4.0 GHz. At ss the prediction stays below 4.0 GHz at every code and the search ends at code 0, and at ff it stays above and ends at code 31, which are the codes whose f_c lies nearest 4.0 GHz there.
 
 This reverses the trim's sense but does not make the held code track supply and temperature. The drift at the held code is the unstarved part of the cell delay (doc/notes/dl_core-redesign.md), which the trim cannot see.
+
+## K over the code and the ring, at three corners
+
+With the taps on the plain-inverter node (doc/notes/dl_core-plain-node-taps.md) window 1 follows the starving current, so f_c rises with the code at every corner, and the search now runs on the predicted f_c itself. It takes that direction from the calibration, and stops with an error if the corners disagree.
+
+K at one code is no longer the same at every corner. The ring averages the odd windows, which shorten with the current, and the even ones, which lengthen with it, and the two move apart between ss and ff. `make calibrate CORNER=ss`, `tt` and `ff` (search deck count and the trim bench's pulse check at each code, 25 C, 1.8 V, schematic, codes in three lanes of three) gave:
+
+| Code | ss ring | ss f_c | ss K | tt ring | tt f_c | tt K | ff ring | ff f_c | ff K |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 431 MHz | 3.27 GHz | 7.59 | 492 | 3.56 | 7.25 | 550 | 3.80 | 6.91 |
+| 4 | 450 | 3.50 | 7.78 | 521 | 3.80 | 7.30 | 581 | 4.03 | 6.93 |
+| 8 | 463 | 3.68 | 7.96 | 532 | 3.98 | 7.48 | 589 | 4.22 | 7.17 |
+| 12 | 472 | 3.83 | 8.13 | 545 | 4.14 | 7.59 | 611 | 4.37 | 7.15 |
+| 16 | 476 | 3.96 | 8.31 | 556 | 4.27 | 7.69 | 625 | 4.50 | 7.20 |
+| 20 | 481 | 4.07 | 8.46 | 562 | 4.36 | 7.77 | 638 | 4.64 | 7.27 |
+| 24 | 482 | 4.16 | 8.64 | 568 | 4.46 | 7.85 | 649 | 4.72 | 7.27 |
+| 28 | 482 | 4.25 | 8.81 | 572 | 4.54 | 7.93 | 658 | 4.80 | 7.30 |
+| 31 | 481 | 4.31 | 8.96 | 574 | 4.58 | 7.98 | 658 | 4.87 | 7.41 |
+
+So K spreads by about 10 % between ss and ff at one code, which a table from tt alone would turn into a trim error of that size. The search therefore reads K at the code and at the ring frequency that it counted there, linear between the three corners' curves at that code and held beyond the slowest and the fastest (hutch_pulse.search.k_at). 4.0 GHz then lies near code 8 at tt, code 18 at ss and between codes 3 and 4 at ff, where f_c steps by 1.0, 0.7 and 1.5 % a code.
+
+Above code 16 at ss the ring hardly moves (476 to 482 MHz, one count), because the odd and even windows cancel there, and the prediction rests on K over the code. Random mismatch that moves window 1 without the ring is not seen by any calibration (design review, R27).
