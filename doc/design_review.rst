@@ -75,27 +75,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R8
      - Held-code drift. At ss, code 31, f_c falls from 3.22 GHz (25 C, 1.8 V) to 2.60 GHz (-40 C, 1.62 V) and 2.40 GHz (85 C, 1.62 V); at ff it rises from 4.53 to 4.90 GHz. About 64 % of D at code 14 is not starved, and that part carries the drift.
      - serious
-     - Not fixed. The unstarved part was measured at 60 to 85 ps of the 105 ps cell in every size set tried within the specification's three-stage cell (doc/notes/dl_core-redesign.md), so the drift stays. The trim now takes K over the code (R9), which puts ss on code 0 and ff on code 31, where the drift is smaller. A bias that tracks the unstarved delay over supply and temperature would be a change of architecture and is not built.
+     - Not fixed. The unstarved part was measured at 60 to 85 ps of the 105 ps cell in every size set tried within the specification's three-stage cell (doc/notes/dl_core-redesign.md), so the drift stays. The trim now takes K over the code (R9), which puts ss on code 0 and ff on code 31, where the drift is smaller. A bias that tracks the unstarved delay over supply and temperature would be a change of architecture and is not built. Then fixed by moving the taps to the plain-inverter node (doc/notes/dl_core-plain-node-taps.md, reviewed as R27 to R34): window 1 is mostly starved, and its starved and unstarved edges move apart with supply, so it drifts by a few percent where D drifts by 20 %. The whole macro at the held code gives 3.88 to 4.04 GHz over tt, ss and ff and 3.59 GHz at ss, 85 C, 1.62 V (the README's results table).
      - centre_frequency and centre_frequency_ss_hot at the held code; ``make record RECORD=drift``. Figures in the README's results table; the rows stay open in signoff/pending with this cause.
    * - R9
      - Window tracking: K = f_c / f_ring is 8.57, 7.88 and 7.45 at codes 11, 15 and 19, and window 1 / D is 1.00 at tt, 1.27 at ss and 0.87 at ff at each corner's pick.
      - serious
-     - Window 1 / D is mostly a function of the starving current: 0.660, 1.009 and 1.250 at codes 0, 15 and 31 at tt, 0.685, 1.040 and 1.288 at ss and 0.712, 1.047 and 1.282 at ff (``make record RECORD=windows``). f_c therefore falls as the code rises at every corner, and a constant K made the search walk the wrong way. The trim now predicts f_c as K(code) times the counted ring, with K over the code from ``make calibrate`` at tt, and searches on the predicted period (doc/notes/trim-k-over-code.md).
+     - Window 1 / D is mostly a function of the starving current: 0.660, 1.009 and 1.250 at codes 0, 15 and 31 at tt, 0.685, 1.040 and 1.288 at ss and 0.712, 1.047 and 1.282 at ff (``make record RECORD=windows``). f_c therefore falls as the code rises at every corner, and a constant K made the search walk the wrong way. The trim now predicts f_c as K(code) times the counted ring, with K over the code from ``make calibrate`` at tt, and searches on the predicted period (doc/notes/trim-k-over-code.md). Then fixed by the plain-node taps: window 1 now follows the starving current, f_c rises with the code at every corner, and K is read over the code and the counted ring between calibrations at ss, tt and ff (R28).
      - trim_accuracy at tt, ss and ff. With the first-cut core and chain (schematic, 25 C, 1.8 V) the new search picked code 0 at ss (3.858 GHz, against 3.223 GHz before) and code 31 at ff (4.035 GHz, against 4.528 GHz before). The signoff figures are in the README.
    * - R10
      - The starving masters and devices are 0.15 um long; XM15 (0.5 x 0.15 um) sets 8 % of I_n for every cell by hand, and XM14 sits at vdd - vbn while XM13 sits at its own VSG.
      - serious
-     - Measured with the kit's mismatch model: sigma Vt 44 mV for XM15 (13.6 % of the current), 12 mV for XM13 and XM14 (3.5 and 3.8 %); XM14 runs in triode and passes 65 to 85 % of the DAC current, moving with supply (doc/notes/dl_core-redesign.md). Longer pfet_01v8 masters leave no headroom at 1.62 V, and a three-branch replica doubled the drift at ss, -40 C, 1.62 V, so the masters stay. The sigmas stand beside the devices.
+     - Measured with the kit's mismatch model: sigma Vt 44 mV for XM15 (13.6 % of the current), 12 mV for XM13 and XM14 (3.5 and 3.8 %); XM14 runs in triode and passes 65 to 85 % of the DAC current, moving with supply (doc/notes/dl_core-redesign.md). Longer pfet_01v8 masters leave no headroom at 1.62 V, and a three-branch replica doubled the drift at ss, -40 C, 1.62 V, so the masters stay. The sigmas stand beside the devices. The masters are now 2.6 times the first cut's area (XM15 1.29 um, about 27 mV sigma Vt by area) and the starving devices 1.5 times wider; the eight samples meet trim_accuracy_mismatch on the plain-node taps (3.885 to 4.112 GHz). XM14 still runs in triode at 1.62 V.
      - trim_accuracy_mismatch (eight fixed-seed samples at tt); ``make record RECORD=mismatch``.
    * - R11
      - The end dummies XC3 and XC4 (about 74 fF of MIM) load b0 with about 90 fF against about 34 fF on b1, so the b0 latency follows its buffer and the cap corner.
      - moderate
-     - Measured: only window 1 moves with the passive corner (+2.6 % at ss with low res and cap, -3.2 % at ff with high res and cap, from 25 C and 1.8 V, ``make record RECORD=drift``). A unit-input dummy was tried with smaller buffers; it moves the codes but not the tracking, so it was not adopted in this round (doc/notes/dl_core-redesign.md).
+     - Measured: only window 1 moves with the passive corner (+2.6 % at ss with low res and cap, -3.2 % at ff with high res and cap, from 25 C and 1.8 V, ``make record RECORD=drift``). A unit-input dummy was tried with smaller buffers; it moves the codes but not the tracking, so it was not adopted in this round (doc/notes/dl_core-redesign.md). The MIM dummies are gone: b0 and b8 now carry the tap inverter of one unit each.
      - trim_accuracy; the drift record.
    * - R12
      - The tap buffers are sized for 150 fF against their real 25 to 30 fF, and their small first stages detect a slow ramp, so their mismatch becomes window error.
      - moderate
-     - Confirmed by a per-block mismatch run: the b0 and b1 buffers with the starving masters carry 0.72 of the 8 % shift of mismatch sample 5 (doc/notes/mismatch-per-block.md). Four smaller buffer sets were simulated; they cut the slope of window 1 / D by a fifth but none tracks, and none was adopted in this round.
+     - Confirmed by a per-block mismatch run: the b0 and b1 buffers with the starving masters carry 0.72 of the 8 % shift of mismatch sample 5 (doc/notes/mismatch-per-block.md). Four smaller buffer sets were simulated; they cut the slope of window 1 / D by a fifth but none tracks, and none was adopted in this round. The tap buffers now have three stages sized for 25 to 35 fF, on the plain-inverter node, whose edges are fast on both sides, so the first stages no longer detect a slow ramp.
      - trim_accuracy_mismatch; ``make record RECORD=mismatch CODE=15 SEED=5``.
    * - R13
      - Amplitude is a product of four absolute passives (R_pg, C_d, R_L, C_s): 0.59 between low and high res and cap, and 55 mV at ff.

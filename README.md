@@ -2,7 +2,7 @@
 
 hutch-pulse is a hard macro for a short-range radio chip on SKY130: an impulse-radio UWB transmitter. Each rising edge of a 100 MHz clock launches one burst of one to eight monocycles into a differential 50 ohm load. The data bit picks a high or a low amplitude (two-level PAM), and a 5-bit production trim sets the centre frequency of the one-monocycle high pulse to 4.0 GHz. It is specified from 1.62 to 1.98 V and from -40 to 85 C.
 
-The pulse comes from a current-starved delay line of eight cells whose taps drive eight pulse-generator units, as in Moreira et al., "A differential IR-UWB transmitter using PAM modulation with adaptive PSD" (Sections 2 and 3). Each unit decodes the window between two neighbouring taps and switches a current lobe into node pg, so a burst is N lobes of alternating sign. An RC filter differentiates the lobes into monocycles, and an active balun drives the pads through 100 ohm and 5 pF. In test mode the delay line closes into a ring, and a counter measures its frequency for the trim search.
+The pulse comes from a current-starved delay line of eight cells whose taps drive eight pulse-generator units, as in Moreira et al., "A differential IR-UWB transmitter using PAM modulation with adaptive PSD" (Sections 2 and 3). Each tap is taken at the plain-inverter node of its cell and buffered, and each unit decodes the window between two neighbouring taps and switches a current lobe into node pg, so a burst is N lobes of alternating sign. An RC filter differentiates the lobes into monocycles, and an active balun drives the pads through 100 ohm and 5 pF. In test mode the delay line closes into a ring, and a counter measures its frequency for the trim search.
 
 ```
  clk ─► clk_buf ─┬─ ck_line ──► dl_core ── b0..b8 ──► pgu 1..8 ◄── en[8:1]
@@ -64,7 +64,7 @@ Both first install the Python packages (requirements.txt) and build the counter 
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make tx CORNER= TEMP= VDD= N=` | the transmitter bench outside signoff |
 | `make trim CORNER=` | the trim bench outside signoff |
-| `make calibrate [CORE=]` | measures K = f_c / f_ring over the code at tt on the search deck and the whole macro |
+| `make calibrate CORNER= [CORE=]` | measures K = f_c / f_ring over the code at one process corner on the search deck and the whole macro |
 | `make record RECORD=codes\|windows\|drift\|over-n\|passives\|stages CORNER=` | the recorded runs of the design review |
 | `make record RECORD=crossings`, `RECORD=mismatch CODE= SEED=` | each block's shortest bench at the crossings; f_c with mismatch drawn in one block at a time |
 | `make layout` | draws dl_core from layout/dl_core.tcl into build/layout/dl_core.gds (Magic) |

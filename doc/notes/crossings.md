@@ -32,3 +32,17 @@ The output-chain blocks ran again at the crossings after the fix of doc/notes/si
 | band_filter and balun, ratio N = 1 | 1.88 | 1.89 | 1.89 | 1.89 |
 
 pulse_burst and pulse_cascode now bias pg at 0.57 vdd, as the filter does, so the source drop is taken 350 mV above a higher rest level and is larger than before. The band_filter and balun rows keep the bench's fixed lobe. In the whole macro the ff crossing gives 84.46 mV at N = 1 and 81.31 mV at N = 8 (`make tx CORNER=ff TEMP=85 VDD=1.62`, schematic, code 31), which meets 80 mV.
+
+## On the plain-node taps
+
+The delay line changed after the runs above (doc/notes/dl_core-plain-node-taps.md), so every block's shortest bench ran again at the crossings on the new core and the widened sink low switch (`python3 -m hutch_pulse.crossings`, schematic, outside CI). The delay-cell bench was brought to the plain-node taps and the new bias first; its first run on the new cell failed on the old port list.
+
+| Block, figure | ss, -40 C, 1.98 V, high res and cap | ff, 85 C, 1.62 V, low res and cap | ss, -40 C, 1.62 V, low res and cap | ff, 85 C, 1.98 V, high res and cap |
+|---|---|---|---|---|
+| delay_cell, delay rising / falling output | 84.3 / 105.8 ps | 76.4 / 115.0 ps | 110.9 / 155.3 ps | 68.1 / 87.2 ps |
+| dl_core, ring start after test | 0.44 ns | 0.42 ns | 3.41 ns | 1.84 ns |
+| units, lobe ratio high to low, N = 1 | 1.76 | 1.88 | 2.00 | 1.66 |
+| demux, enable margin before window 1 (high, low) | 90, 99 ps | 79, 88 ps | 67, 80 ps | 93, 101 ps |
+| band_filter and balun, N = 1 / N = 8 high | 145.6 / 269.5 mV | 76.0 / 143.5 mV | 92.8 / 180.1 mV | 117.3 / 208.9 mV |
+
+The output-chain bench keeps its fixed tt lobe, so its 76.0 mV at ff, 85 C, 1.62 V is not the macro's figure. The whole macro there, with the ff code held from 25 C and 1.8 V (`python3 -m hutch_pulse.tx --corner ff --temp 85 --vdd 1.62 --n 1`, and `--n 8`, schematic, code 3), gives 83.4 mV at N = 1 (ratio 1.92, f_c 3.90 GHz) and 146.9 mV at N = 8 (ratio 2.05), with no symbol error, so the crossing still meets 80 mV. The demux margins come from pulse_burst, whose taps are ideal sources; in the whole macro the select leads b0 by 129 ps or more (design review, R33).
