@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/dl_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup counter layout test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
+.PHONY: all setup counter layout layout-plot test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
 
 all: counter
 
@@ -39,6 +39,10 @@ $(LAYOUT): layout/dl_core.tcl
 	test -f $(LAYOUT) || { echo "magic wrote no $(LAYOUT)"; grep -v '^Diagnostic' build/layout/magic.log | tail -20; exit 1; }
 
 layout: $(LAYOUT)
+
+# doc/dl_core_layout.png, drawn by KLayout's Python module ($$PYTHON_EXE)
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/dl_core_layout.png
 
 # TESTS
 unit: setup

@@ -18,18 +18,18 @@ The script also handles fingered devices of length 0.25 um and more (gate contac
 
 | Figure | Value |
 |---|---|
-| Size | 205.4 x 61.8 um |
-| Area (signoff figure dl_core.area_um2) | 12697 um² |
+| Size | 188.0 x 62.5 um |
+| Area (signoff figure dl_core.area_um2) | 11744 um² |
 | Cell pitch | 10.25 um |
-| Wiring capacitance (dl_core.wiring_fF) | 842 fF |
+| Wiring capacitance (dl_core.wiring_fF) | 846 fF |
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
-doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python module with the kit's layer properties (sky130A.lyp), 1400 by 420 pixels.
+doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python module with the kit's layer properties (sky130A.lyp), 1400 by 420 pixels, by `make layout-plot` (layout/plot.py).
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` on the layout of commit 7f52b3d passed: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) applies to the script without offset and is caught by LVS. The figures in the table above come from the report of that run.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 7f52b3d and again on the final sizes (starving devices 1.5 times wider, base of 20 units), in the run of `make test` before the CI run named in the README: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) applies to the script without offset and is caught by LVS. The size, area and wiring in the table above are those of the final sizes.
 
 ## Wiring
 
