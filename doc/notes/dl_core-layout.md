@@ -55,6 +55,7 @@ D is the mean cell delay from dl_core_sweep (`python3 -m hutch_pulse.records win
 | First cut, commit 90797c8 | 103.9 ps | 212.0 ps | 105.9 ps | 218.5 ps |
 | Plain-node taps, commit bbe708e | 129.2 ps | 219.5 ps | 129.5 ps | 228.1 ps |
 | First-cut cell on plain-node taps, commit 7f52b3d | 95.0 ps | 199.9 ps | 106.6 ps | 225.7 ps |
+| Final sizes (starving devices 1.5 times wider, base of 20 units) | 92.7 ps | 195.3 ps | 106.2 ps | 225.1 ps |
 
 The first cut's figures came from the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays), which measures D on the buffered taps as dl_core_sweep does on t0 and t8.
 
