@@ -49,7 +49,7 @@ Window 1 at 25 C and 1.8 V (`python3 -m hutch_pulse.records windows --corner C -
 
 Window 1 follows the starving current at every corner, and window 2 (the even windows, a pseudo-nMOS fall and a starved rise) grows slowly with the code, because the pull-down of the pseudo-nMOS stage fights a stronger pull-up. At ss the two nearly cancel in the ring above code 16, so the count hardly moves there (see the trim note, "The trim takes K over the code").
 
-## Aims and results
+## Aims and results of the size sets drawn for the wiring
 
 The aims were set on the extracted core at 25 C and 1.8 V: window 1 near 104 ps at a code between 12 and 19 at tt, 104 ps or less by code 28 at ss, still 104 ps or more at code 3 at ff, a step of window 1 of at most 3 % per code where a corner can pick, and a supply power of dl_core at tt no higher than the first cut's. The power reference is the first cut (commit 5c0d468) in dl_core_taps at tt, code 15, 25 C, 1.8 V: 2.17 mW schematic and 2.36 mW extracted.
 

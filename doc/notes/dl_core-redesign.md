@@ -134,3 +134,7 @@ With about 60 ps of unstarved delay per cell, D = 105 ps leaves s at 0.45 at bes
 A starved stage built from l = 0.15 um devices is itself only partly starved near 100 ps: the starving devices leave saturation during the swing, and the charge of their drains is shared with the output. Holding f_c at a held code therefore needs more than a change of cell inside the delay line, for example a bias that tracks the unstarved delay across supply and temperature, and it goes through the design review first.
 
 Within the present topology the bias faults above (N master current 65 to 85 % of the P master's, moving with supply, and a DAC squeezed at ss, -40 C, 1.62 V) can be fixed only together with lower device densities, which slow the cell further.
+
+## Outcome
+
+The tracking that this note looked for inside the cell came from moving the taps instead: with each tap on the plain-inverter node, window 1 spans a pseudo-nMOS rise and a starved fall, both on the starving current, and the held-code drift of f_c falls within the limits at every corner (note "Taps on the plain-inverter node").

@@ -25,3 +25,7 @@ The pseudo-nMOS stage of each cell rises on a slow ramp set by the vbp load curr
 ## What is left
 
 Nothing has fixed the tracking yet. Window 1 / D at the code nearest the search's target is 0.990 at tt, 1.288 at ss and 0.865 at ff (`python3 -m hutch_pulse.records windows`, the command of `make record RECORD=windows`, dl_core_sweep, 25 C, 1.8 V, schematic). The trim_accuracy rows at ss and ff stay open in signoff/pending. The fix needs a change beyond the sizes of this cell, which goes through the design review first: a starved plain inverter as well and a line of single starved inverters were both tried in a development chain deck and stay below a starved fraction of 0.8 near 105 ps (note "Starved fraction of the delay cell", section "What a fix needs").
+
+## Outcome
+
+Fixed by taking the taps at the plain-inverter node of each cell (note "Taps on the plain-inverter node"): the tap buffers no longer see the slow pseudo-nMOS ramp, and window 1 follows the starving current.
