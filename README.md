@@ -16,32 +16,32 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Run the core bench on K over the code, add the start-up rows, and bring the pending list and README up to date" (23 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put back into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
+Figures from the CI run on a clean clone of commit "Add the final sizes to the layout note's delay table" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
-| Code picked by the search | 13 | 0 | 31 | 0 | |
+| Code picked by the search | 9 | 17 | 3 | 17 | |
 | PAM symbols decoded wrong, N = 1 and N = 8 | 0 | 0 | 0 | 0 | 0 |
-| Centre frequency, N = 1 high | 3.97 GHz | 3.18 GHz (missed) | 4.31 GHz | 3.15 GHz (missed) | 3.4 to 4.6 GHz |
-| Centre frequency, N = 8 (not a row) | 4.60 GHz | 2.69 GHz | 6.53 GHz | 2.94 GHz | |
-| Amplitude, high, N = 1 / N = 8 | 132.2 / 229.5 mV | 131.2 / 199.3 mV | 92.5 / 168.8 mV | 98.3 / 161.3 mV | at least 80 mV (stretch 120) |
-| Ratio of high to low, N = 1 / N = 8 | 2.06 / 2.11 | 2.05 / 2.11 | 1.78 / 2.04 | 2.16 / 2.09 | 1.4 to 2.4 |
-| -10 dB bandwidth ratio, N = 8 over N = 1 | 0.225 | 0.172 | 0.278 | 0.175 | at most 0.4 |
-| Supply power, N = 8, alternating data | 13.29 mW | 9.43 mW | 19.61 mW | 10.71 mW | at most 16 mW (tt only) |
-| f_c at the picked code, 25 C, 1.8 V | 3.967 GHz | 3.826 GHz | 4.006 GHz | | 3.76 to 4.24 GHz |
-| f_c step to the neighbouring codes | 0.68 % | 1.12 % | 0.34 % | | at most 3 % |
-| f_c at the picked code, 8 mismatch samples at tt | 3.864 to 4.318 GHz (sample 5 misses) | | | | 3.76 to 4.24 GHz |
-| Ring start, codes 0 and 31 | 1.67 / 2.15 ns | 4.86 / 6.46 ns | 1.33 / 1.71 ns | | at most 100 ns |
-| Phase margin of the two follower loops | 80.6 / 81.2 deg | 80.1 / 80.8 deg | 86.7 / 87.2 deg | | at least 45 deg |
-| Lobe reference start-up after the supply ramp | 218 ns | 398 ns | 157 ns | | at most 1000 ns |
+| Centre frequency, N = 1 high | 4.04 GHz | 3.87 GHz | 4.01 GHz | 3.58 GHz | 3.4 to 4.6 GHz |
+| Centre frequency, N = 8 (not a row) | 5.07 GHz | 3.72 GHz | 5.82 GHz | 3.72 GHz | |
+| Amplitude, high, N = 1 / N = 8 | 146.2 / 240.3 mV | 139.5 / 201.8 mV | 123.6 / 203.9 mV | 100.2 / 155.0 mV | at least 80 mV (stretch 120) |
+| Ratio of high to low, N = 1 / N = 8 | 1.91 / 1.95 | 1.87 / 1.94 | 1.76 / 1.87 | 2.21 / 2.04 | 1.4 to 2.4 |
+| -10 dB bandwidth ratio, N = 8 over N = 1 | 0.251 | 0.194 | 0.286 | 0.187 | at most 0.4 |
+| Supply power, N = 8, alternating data | 14.48 mW | 10.96 mW | 19.79 mW | 12.26 mW | at most 16 mW (tt only) |
+| f_c at the picked code, 25 C, 1.8 V | 4.032 GHz | 3.984 GHz | 3.981 GHz | | 3.76 to 4.24 GHz |
+| f_c step to the neighbouring codes | 1.33 % | 0.70 % | 2.07 % | | at most 3 % |
+| f_c at the picked code, 8 mismatch samples at tt | 3.884 to 4.111 GHz | | | | 3.76 to 4.24 GHz |
+| Ring start, codes 0 and 31 | 3.72 / 1.56 ns | 2.34 / 4.80 ns | 1.29 / 1.17 ns | | at most 100 ns |
+| Phase margin of the two follower loops | 74.1 / 73.3 deg | 73.5 / 72.6 deg | 80.0 / 79.3 deg | | at least 45 deg |
+| Lobe reference start-up after the supply ramp | 144 ns | 340 ns | 122 ns | | at most 1000 ns |
 
-The centre frequency at ss misses because the code is held from 25 C and 1.8 V while most of the cell delay is not starved (doc/notes/dl_core-redesign.md); sample 5 misses because the b0 and b1 tap buffers and the starving masters move window 1 without moving the ring (doc/notes/mismatch-per-block.md). The trim takes K = f_c / f_ring as a function of the code (doc/notes/trim-k-over-code.md), because f_c falls as the code rises.
+Every locked row that is built is met at every corner on the schematic. Two changes did it. Each tap is now taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current and drifts by a few percent at a held code (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). At ff, 85 C, 1.62 V with low res and cap, a crossing and not a row, the whole macro gives 83.4 mV at N = 1 and 146.9 mV at N = 8 (doc/notes/crossings.md).
 
-The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (174 devices) and capacitance extraction, 176.4 by 81.0 um, with the planted layout fault caught by LVS. Its extracted ring runs at half the schematic frequency (177 MHz at tt and 151 MHz at ss at code 0, 25 C, 1.8 V), so trim_step on the core misses at ss (3.011 %), and the transmitter stays on the schematic core until the cell is sized for its wiring (doc/notes/dl_core-layout.md). Both stand in signoff/pending. That CI run ended SIGNOFF OPEN for hutch_pulse and SIGNOFF FAIL for hutch_pulse_core, whose trim_step miss was then listed in signoff/pending. The next CI run on a clean clone (commit "Record the CI run's figures over the corners, the drawn core and the CPU time") ended SIGNOFF OPEN for both, with the same figures and exit 0. Nothing is signed off.
+The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (158 devices) and capacitance extraction, 188.0 by 62.5 um, with the planted layout fault caught by LVS, and that configuration ended SIGNOFF PASS. Its one row, trim_step, is met only at the end of the code range: the extracted cell delay is 2.1 times the schematic one (195.3 against 92.7 ps at tt code 15, 25 C, 1.8 V), so the extracted ring (226 to 300 MHz) never reaches the 530 to 590 MHz at which the trim finds 4.0 GHz, and the core bench picks code 31 at every corner (steps 0.03 to 0.13 %). The transmitter therefore stays on the schematic core, listed in signoff/pending as core_in_transmitter with the ten size sets and three floorplans tried. The transmitter configuration ended SIGNOFF OPEN with exit 0: the model, the counter's flow and their rows are not built yet. Nothing of the transmitter is signed off.
 
 ![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
 
-doc/pulses.png is made by `make plots` (hutch_pulse/plots.py) with the first-cut output chain, schematic, tt, 27 C, 1.8 V, at the code of its own search; it has not been redrawn for the third output chain.
+doc/pulses.png is made by `make plots` (hutch_pulse/plots.py) with the first-cut output chain, schematic, tt, 27 C, 1.8 V, at the code of its own search; it has not been redrawn for the third output chain or the plain-node taps.
 
 ![dl_core layout](doc/dl_core_layout.png)
 
@@ -77,10 +77,10 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 |---|---|---|
 | one search step, code 15, tt, 25 C, 1.8 V, first-cut core: the deck before and after the savings, started together (doc/notes/search-deck-cost.md) | | 136.3 s and 41.3 s |
 | the whole CI before the savings: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" | 25.9 min | 174.3 min |
-| the whole CI after them, with the loop, start-up and core configuration added: .ci/run on a clean clone with an empty HOME, commit "Run the core bench on K over the code, add the start-up rows, and bring the pending list and README up to date" | 16.6 min | 79.7 min |
-| the same, commit "Record the CI run's figures over the corners, the drawn core and the CPU time" | 16.9 min | 82.8 min |
+| the same after the savings, with the loop, start-up and core configuration added, commit "Record the CI run's figures over the corners, the drawn core and the CPU time" | 16.9 min | 82.8 min |
+| the same on the plain-node taps, commit "Add the final sizes to the layout note's delay table" | 12.3 min | 64.7 min |
 
-The CPU time is 46 to 48 % of the earlier run on this machine, above the 40 % aimed at. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time, so at that rate the present CI would take about 265 CPU-minutes, about 33 minutes of wall time on 8 cores and about 132 minutes on 2 cores, past the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The CPU time is 37 % of the earlier run on this machine, within the 40 % aimed at; the smaller three-stage tap buffers made each search step cheaper. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time. At that rate the present CI would take about 207 CPU-minutes, about 26 minutes of wall time on 8 cores and about 104 minutes on 2 cores, which leaves little room under the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
