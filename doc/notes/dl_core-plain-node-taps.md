@@ -156,6 +156,21 @@ Against the aims, on the codes run:
 
 Window 1 / D runs from 1.15 to 1.21 at code 0 down to 0.95 to 1.02 at code 31 in both views, so window 1 moves with the code faster than D. On the extracted core the ring at code 31 reaches 256.5 MHz at tt, about half of the 502 MHz that the trim needs, while the schematic ring covers it.
 
+## Drift at the held code
+
+`python3 -m hutch_pulse.records drift --corner C --codes N` at each corner's code from the CI run named in the README (dl_core_sweep, schematic, final sizes, from 25 C and 1.8 V at the same process), and f_c of the whole macro at that code, from the same CI run (trim bench at 25 C and 1.8 V, tx at the corner) or from `python3 -m hutch_pulse.tx` for the ff crossing:
+
+| Process, held code | Temp, vdd, res and cap | D | Window 1 | f_c, whole macro |
+|---|---|---|---|---|
+| tt, 9 | 27 C, 1.8 V, nominal | 0.0 % | 0.0 % | 4.032 to 4.039 GHz, +0.2 % |
+| ss, 17 | -40 C, 1.62 V, high | +22.7 % | +9.1 % | 3.984 to 3.875 GHz, -2.7 % |
+| ss, 17 | -40 C, 1.98 V, high | -14.9 % | -2.1 % | not run |
+| ss, 17 | 85 C, 1.62 V, high | +21.8 % | +2.8 % | 3.984 to 3.580 GHz, -10.1 % |
+| ff, 3 | 85 C, 1.98 V, low | -7.5 % | +0.8 % | 3.981 to 4.007 GHz, +0.7 % |
+| ff, 3 | 85 C, 1.62 V, low | +12.2 % | +0.3 % | 3.981 to 3.901 GHz, -2.0 % |
+
+Window 1 drifts by 9.1 % at most where D drifts by up to 23 %. The aim of 8 % on f_c is met except at ss, 85 C, 1.62 V (-10.1 %), where window 1 moves by only 2.8 %: the rest is the output chain, whose fixed poles and lobe currents move with temperature at the high res and cap corner (R14), and which the trim cannot see. That point still meets the centre-frequency row (3.58 against at least 3.4 GHz).
+
 ## Final size set on the extracted core
 
 The transmitter's size set (section "Design": starving devices 1.5 times the first cut's, base of 20 units of 1.72 x 1 um) was drawn from layout/dl_core.tcl with its parameters set to those sizes, passed DRC and LVS (`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults`), and was extracted with `signoff extract signoff/hutch_pulse_core.toml dl_core`. `python3 -m hutch_pulse.records windows --corner C --codes 0 15 31`, with and without `--core` on that extraction (dl_core_sweep, 25 C, 1.8 V):
