@@ -71,19 +71,16 @@ def ring_mhz(setup, code, vdd):
 def step(setup, vdd):
     """Code nearest the target, the ring frequency at each code run, and the larger step.
 
-    As in the trim search, f_c is predicted as K(code) times the ring, and the
-    search runs on it, or on its period where it falls with the code.
+    As in the trim search, f_c is predicted as K at the code and ring, times
+    the ring.
     """
     frequencies = {}
-    rises = search.fc_rises()
 
-    def measure(code):
+    def predict(code):
         frequencies[code] = ring_mhz(setup, code, vdd)
-        predicted = search.k_at(code, frequencies[code] * 1e6) * frequencies[code] * 1e6
-        return predicted if rises else 1 / predicted
+        return search.k_at(code, frequencies[code] * 1e6) * frequencies[code] * 1e6
 
-    target = search.TARGET_GHZ * 1e9
-    pick, _ = search.successive_approximation(measure, target if rises else 1 / target)
+    pick, _ = search.search_on_prediction(predict)
     target = search.TARGET_GHZ * 1e3 / search.k_at(pick, frequencies[pick] * 1e6)
     for code in (pick - 1, pick + 1):
         if 0 <= code < 1 << search.BITS and code not in frequencies:

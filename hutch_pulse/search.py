@@ -133,21 +133,27 @@ def count(setup, code, temp=25, vdd=1.8, record=None):
     return value
 
 
-def search(setup, tables=None, temp=25, vdd=1.8):
-    """The production search at 25 C and 1.8 V; returns the code and the counts.
+def search_on_prediction(predict, tables=None):
+    """The five-step search on a predicted f_c in Hz, given per code.
 
-    The search runs on the predicted f_c where it rises with the code, and on
-    the predicted lobe period 1 / f_c where f_c falls, so that its measure
-    always rises with the code.
+    It runs on the prediction where f_c rises with the code, and on the
+    predicted lobe period 1 / f_c where f_c falls, so that its measure always
+    rises with the code. Returns the pick and every value taken.
     """
-    counts = {}
     rises = fc_rises(tables)
-
-    def measure(code):
-        counts[code] = count(setup, code, temp, vdd)
-        frequency = predicted_frequency(counts[code], code, tables)
-        return frequency if rises else 1 / frequency
-
     target = TARGET_GHZ * 1e9
-    code, _ = successive_approximation(measure, target if rises else 1 / target)
+    if rises:
+        return successive_approximation(predict, target)
+    return successive_approximation(lambda code: 1 / predict(code), 1 / target)
+
+
+def search(setup, tables=None, temp=25, vdd=1.8):
+    """The production search at 25 C and 1.8 V; returns the code and the counts."""
+    counts = {}
+
+    def predict(code):
+        counts[code] = count(setup, code, temp, vdd)
+        return predicted_frequency(counts[code], code, tables)
+
+    code, _ = search_on_prediction(predict, tables)
     return code, counts
