@@ -16,7 +16,7 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Add the final sizes to the layout note's delay table" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
+Figures from the CI run on a clean clone of commit "Share the search on a predicted f_c between the trim and the core bench" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
@@ -79,8 +79,9 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the whole CI before the savings: .ci/run on a clean clone with an empty HOME, commit "Make a ring that never starts miss ring_start instead of erroring" | 25.9 min | 174.3 min |
 | the same after the savings, with the loop, start-up and core configuration added, commit "Record the CI run's figures over the corners, the drawn core and the CPU time" | 16.9 min | 82.8 min |
 | the same on the plain-node taps, commit "Add the final sizes to the layout note's delay table" | 12.3 min | 64.7 min |
+| the same, commit "Share the search on a predicted f_c between the trim and the core bench", with the same figures | 12.5 min | 66.6 min |
 
-The CPU time is 37 % of the earlier run on this machine, within the 40 % aimed at; the smaller three-stage tap buffers made each search step cheaper. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time. At that rate the present CI would take about 207 CPU-minutes, about 26 minutes of wall time on 8 cores and about 104 minutes on 2 cores, which leaves little room under the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The CPU time is 37 to 38 % of the earlier run on this machine, within the 40 % aimed at; the smaller three-stage tap buffers made each search step cheaper. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time. At that rate the present CI would take about 213 CPU-minutes, about 27 minutes of wall time on 8 cores and about 107 minutes on 2 cores, which leaves little room under the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
