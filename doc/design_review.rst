@@ -200,10 +200,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R33
      - b0 now switches one pseudo-nMOS edge earlier, so window 1 could open on the demultiplexer's select rather than on b0.
      - minor
-     - Measured: selh reaches 90 % 260 ps before b0 at ss, -40 C, 1.62 V and code 31, and 129 ps before it at ff, 85 C, 1.98 V and code 4 (whole macro, schematic, a development run of the transmit deck with selh and b0 saved).
+     - Measured: selh reaches 90 % 260 ps before b0 at ss, -40 C, 1.62 V and code 31, and 129 ps before it at ff, 85 C, 1.98 V and code 3 (whole macro, schematic, final sizes, a development run of the transmit deck with selh and b0 saved).
      - function at every corner.
    * - R34
      - vbp could fall near the DAC's saturation voltage at the top codes at ss and 1.62 V. With the first widening of the base it fell to 0.10 V at ss, -40 C, 1.62 V, code 31.
      - moderate
-     - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for at code 31, so the DAC loses current at that one point; the held code at ss lies near code 18.
+     - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there and 0.20 V at code 18 (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for, so the DAC loses some current at ss, -40 C, 1.62 V; the held code at ss is 17, and centre_frequency there is met (3.87 GHz).
      - centre_frequency at ss at the held code.
