@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R27
      - Window 1 (the N = 1 lobe) now rests on the b0 and b1 tap buffers, the T0 driver's pull-up and cell 1's starving nMOS, none of which the test-mode ring averages. On the reviewer's deck (tt_mm, 24 seeds, plan sizes) the skew of the b0 and b1 buffer chains alone had a sigma of about 6 ps, 5.8 % of a 104 ps window, and f_c after an ideal trim a sigma of 2.2 to 3.9 %.
      - serious
-     - Masters 2.6 times the first cut's area (XM15 from 0.5 to 1.29 um) and starving devices 1.5 times wider. The buffer first stages keep the first cut's 1.09 / 0.6 um: a first stage of 2.4 / 1.0 um lengthened both windows by about 11 ps on a development copy and was not kept. Not closed.
+     - Masters 2.6 times the first cut's area (XM15 from 0.5 to 1.29 um) and starving devices 1.5 times wider. The buffer first stages keep the first cut's 1.09 / 0.6 um: a first stage of 2.4 / 1.0 um lengthened both windows by about 11 ps on a development copy and was not kept. The eight fixed-seed samples now give 3.884 to 4.111 GHz, within 3.76 to 4.24; eight samples do not bound the tail that the reviewer's 24 seeds showed, so the buffer skew stays a risk.
      - trim_accuracy_mismatch (eight fixed-seed samples at tt); figures in the README and signoff/pending.
    * - R28
      - The ring averages the odd windows, which speed up with the current, and the even ones, which slow down with it, so a K measured at tt mispredicts f_c at ss and ff: by the plan's own table the search would pick code 13 at ss where 10.9 is right, and land 5.6 to 9.7 % high.
