@@ -70,14 +70,15 @@ calibrate: setup counter
 
 # RECORDED RUNS
 # RECORD is codes, windows, drift, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the
-# code sweep, and mismatch takes CODE= and SEED=
+# code sweep, CORE=build/extracted/dl_core.spice runs windows and drift on the extracted core, and
+# mismatch takes CODE= and SEED=
 record: setup counter
 ifeq ($(RECORD),crossings)
 	$(PYTHON) -m hutch_pulse.crossings
 else ifeq ($(RECORD),mismatch)
 	$(PYTHON) -m hutch_pulse.mismatch --code $(CODE) $(if $(SEED),--seed $(SEED))
 else
-	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES))
+	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES)) $(if $(CORE),--core $(CORE))
 endif
 
 # PLOTS

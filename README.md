@@ -65,7 +65,7 @@ Both first install the Python packages (requirements.txt) and build the counter 
 | `make tx CORNER= TEMP= VDD= N=` | the transmitter bench outside signoff |
 | `make trim CORNER=` | the trim bench outside signoff |
 | `make calibrate CORNER= [CORE=]` | measures K = f_c / f_ring over the code at one process corner on the search deck and the whole macro |
-| `make record RECORD=codes\|windows\|drift\|over-n\|passives\|stages CORNER=` | the recorded runs of the design review |
+| `make record RECORD=codes\|windows\|drift\|over-n\|passives\|stages CORNER= [CORE=]` | the recorded runs of the design review |
 | `make record RECORD=crossings`, `RECORD=mismatch CODE= SEED=` | each block's shortest bench at the crossings; f_c with mismatch drawn in one block at a time |
 | `make layout` | draws dl_core from layout/dl_core.tcl into build/layout/dl_core.gds (Magic) |
 | `make core-signoff` | the layout, then `signoff run signoff/hutch_pulse_core.toml` (DRC, LVS, extraction, the core bench) |
