@@ -48,12 +48,15 @@ set size(ring_out_p)      {2 0.15 1}
 set size(ring_out_n)      {1 0.15 1}
 
 # FLOORPLAN
-set gap        0.3   ;# tap ring to tap ring
-set pitch      0.8   ;# channel track pitch
-set rail_width 0.6
+set gap        0.3   ;# diffusion to diffusion, and tap ring to tap ring in row C
+set pitch      0.8   ;# channel track pitch of row C
+set rail_width 0.6   ;# row C rails
+set band       0.92  ;# rail centre to the far edge of the tallest finger
+set middle     1.0   ;# nMOS to pMOS diffusion across the gate line
 
 
 set out_dir build/layout
+
 
 
 # GEOMETRY HELPERS
@@ -446,40 +449,322 @@ proc track {row i} {
     return $rowinfo($row,track,$i)
 }
 
-proc rails {row xleft} {
-    global rowinfo rail_width
-    set x1 $rowinfo($row,x1)
-    set yvss $rowinfo($row,vss)
-    set yvdd $rowinfo($row,vdd)
-    rect metal1 $xleft [expr {$yvss - $rail_width}] $x1 [expr {$yvss + 0.115}]
-    rect metal1 $rowinfo(vdd_strap_left) [expr {$yvdd - 0.115}] $x1 [expr {$yvdd + $rail_width}]
+# COMPACT ROWS
+# The delay row and the tap-buffer row are drawn as standard-cell rows: one
+# n-well over both pMOS halves with an n-tap strip on the shared vdd rail, a
+# p-tap strip under each vss rail, and no guard ring round any device. A
+# device is tiled from single-finger generator cells (no guard ring, no poly
+# contact, no metal), so that its gates can be combed on poly and its
+# contacts wired on li. Neighbouring fingers share their contact column.
+proc cdevice {name type sizes} {
+    global dev fingercache
+    lassign $sizes total l nf
+    set w [snap5 [expr {double($total) / $nf}]]
+    set key "$type/$w/$l"
+    if {![info exists fingercache($key)]} {
+        units default
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
+            w $w l $l nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+        units microns
+        load $cell
+        select top cell
+        select clear
+        select area [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+        set d [select bbox]
+        select clear
+        set fingercache($key) [list $cell [expr {([lindex $d 1] + [lindex $d 3]) / 2.0}]]
+    }
+    lassign $fingercache($key) dev($name,cell) dev($name,dy)
+    set dev($name,type) $type
+    set dev($name,w) $w
+    set dev($name,l) $l
+    set dev($name,nf) $nf
+    set dev($name,dx) [expr {$l + 0.29}]
+    return $name
 }
 
+# Row geometry: pdir is +1 where the pMOS half lies above the middle. The
+# diffusions of both halves meet the middle on one line each (yn, yp), the
+# gate contacts and drain links sit on ygc between them, and the far gate
+# contacts of the bias devices lie in the bands by the rails.
+proc row_setup {row yvss pdir nmax pmax} {
+    global rowg band middle
+    set rowg($row,pdir) $pdir
+    set rowg($row,vss) $yvss
+    set yn [expr {$yvss + $pdir * ($band + $nmax)}]
+    set rowg($row,yn) $yn
+    set rowg($row,ygc) [expr {$yn + $pdir * 0.4}]
+    set rowg($row,yp) [expr {$yn + $pdir * $middle}]
+    set rowg($row,vdd) [expr {$rowg($row,yp) + $pdir * ($pmax + $band)}]
+    set rowg($row,nband) [expr {$yvss + $pdir * ($band - 0.32)}]
+    set rowg($row,pband) [expr {$rowg($row,vdd) - $pdir * ($band - 0.32)}]
+}
 
-# STAGE PROCS
-# inverter column: spanning gate, drains met on track j of the channel
-proc inverter {p n row jtrack} {
+# Places the fingers of a device with its first contact column at x0 and
+# returns the right edge of its diffusion.
+proc cplace {name row x0} {
+    global dev rowg
+    set s $rowg($row,pdir)
+    if {$dev($name,type) eq "n"} {
+        set s [expr {-$s}]
+        set edge $rowg($row,yn)
+        set dev($name,rail) $rowg($row,vss)
+        set dev($name,band) $rowg($row,nband)
+    } else {
+        set edge $rowg($row,yp)
+        set dev($name,rail) $rowg($row,vdd)
+        set dev($name,band) $rowg($row,pband)
+    }
+    set dev($name,x0) $x0
+    set dev($name,s) $s
+    set dev($name,edge) $edge
+    set dev($name,far) [expr {$edge + $s * $dev($name,w)}]
+    set dev($name,mid) [expr {$edge + $s * $dev($name,w) / 2.0}]
+    set dev($name,row) $row
+    set cy [expr {$dev($name,mid) - $dev($name,dy)}]
+    for {set i 0} {$i < $dev($name,nf)} {incr i} {
+        getcell $dev($name,cell) child 0 0 parent [snap5 [gx $name $i]] [snap5 $cy]
+    }
+    return [expr {[cx $name $dev($name,nf)] + 0.145}]
+}
+
+proc cx {name k} {
     global dev
-    strips $p a rail
-    strips $n a rail
-    set yj [track $row $jtrack]
-    set xd [lindex [strips $p b $yj] 0]
-    strips $n b $yj
-    gate_bars $p
-    gate_bars $n
-    set x0 [gate_x $p 0]
-    vwire metal1 $x0 [pad_y $p chan] [pad_y $n chan] 0.085
-    return $xd
+    return [expr {$dev($name,x0) + $k * $dev($name,dx)}]
 }
 
-# metal1 stub and via1 from a spanning gate line at track j
-proc gate_tap {name row jtrack {stub -0.4}} {
-    set x0 [gate_x $name 0]
-    set y [track $row $jtrack]
-    set xv [expr {$x0 + $stub}]
-    hwire metal1 $x0 $xv $y 0.13
-    via1 $xv $y
-    return $xv
+proc gx {name i} {
+    global dev
+    return [expr {$dev($name,x0) + ($i + 0.5) * $dev($name,dx)}]
+}
+
+# contact columns: even ones are sources, odd ones drains
+proc columns {name parity} {
+    global dev
+    set ks {}
+    for {set k $parity} {$k <= $dev($name,nf)} {incr k 2} {lappend ks $k}
+    return $ks
+}
+
+# li from the middle of a contact column out to height y
+proc col_li {name k y} {
+    global dev
+    set x [cx $name $k]
+    rect li [expr {$x - 0.085}] $dev($name,mid) [expr {$x + 0.085}] $y
+}
+
+proc to_rail {name {ks ""}} {
+    global dev
+    if {$ks eq ""} {set ks [columns $name 0]}
+    foreach k $ks {col_li $name $k $dev($name,rail)}
+}
+
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.17}] [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+}
+
+# Gates on the middle line: the fingers of every device given reach a poly
+# comb on ygc, contacted beside the first source column of the first device.
+proc mid_gate {names} {
+    global dev rowg
+    set first [lindex $names 0]
+    set ygc $rowg($dev($first,row),ygc)
+    set xc [cx $first 0]
+    set xr $xc
+    foreach name $names {
+        set hl [expr {$dev($name,l) / 2.0}]
+        for {set i 0} {$i < $dev($name,nf)} {incr i} {
+            set x [gx $name $i]
+            rect poly [expr {$x - $hl}] $dev($name,edge) [expr {$x + $hl}] $ygc
+            set xr [expr {max($xr, $x + $hl)}]
+        }
+    }
+    rect poly [expr {$xc - 0.165}] [expr {$ygc - 0.135}] $xr [expr {$ygc + 0.135}]
+    poly_contact $xc $ygc
+    return $xc
+}
+
+# Gates in the band by the rail: a poly comb beyond the far edge, contacted
+# over column k (a drain column, since the sources leave for the rail there,
+# or the gate itself when given as g), then li on to the band line.
+proc far_gate {name k {toband 1}} {
+    global dev
+    set s $dev($name,s)
+    set yc [expr {$dev($name,far) + $s * 0.32}]
+    set hl [expr {$dev($name,l) / 2.0}]
+    set xl 1e9
+    set xr -1e9
+    for {set i 0} {$i < $dev($name,nf)} {incr i} {
+        set x [gx $name $i]
+        rect poly [expr {$x - $hl}] $dev($name,far) [expr {$x + $hl}] $yc
+        set xl [expr {min($xl, $x - $hl)}]
+        set xr [expr {max($xr, $x + $hl)}]
+    }
+    set xc [expr {$k eq "g" ? [gx $name 0] : [cx $name $k]}]
+    rect poly [expr {min($xl, $xc - 0.165)}] [expr {$yc - 0.135}] [expr {max($xr, $xc + 0.165)}] [expr {$yc + 0.135}]
+    poly_contact $xc $yc
+    if {$toband && abs($yc - $dev($name,band)) > 0.001} {
+        vwire li $xc $yc $dev($name,band) 0.085
+    }
+    return $xc
+}
+
+# Drains of the devices given: each odd column on li to ygc, joined there.
+# Returns the x of the rightmost drain column.
+proc drain_li {names} {
+    global dev rowg
+    set ygc $rowg($dev([lindex $names 0],row),ygc)
+    set xs {}
+    foreach name $names {
+        foreach k [columns $name 1] {
+            col_li $name $k $ygc
+            lappend xs [cx $name $k]
+        }
+    }
+    set xs [lsort -real $xs]
+    hwire li [lindex $xs 0] [lindex $xs end] $ygc 0.085
+    return [lindex $xs end]
+}
+
+# Series devices of one half: drains of the first to sources of the second
+# on metal1, across the diffusion height that both share.
+proc series_m1 {first second {ks_first ""} {ks_second ""}} {
+    global dev
+    if {$ks_first eq ""} {set ks_first [columns $first 1]}
+    if {$ks_second eq ""} {set ks_second [columns $second 0]}
+    set y [expr {$dev($first,edge) + $dev($first,s) * min($dev($first,w), $dev($second,w)) / 2.0}]
+    set xs {}
+    foreach k $ks_first {lappend xs [cx $first $k]}
+    foreach k $ks_second {lappend xs [cx $second $k]}
+    foreach x $xs {mcon_at $x $y}
+    set xs [lsort -real $xs]
+    hwire metal1 [lindex $xs 0] [lindex $xs end] $y 0.145
+}
+
+# a column holds a pMOS and an nMOS on one first contact column
+proc column {row p n x} {
+    set right $x
+    foreach d [list $p $n] {
+        if {$d ne ""} {set right [expr {max($right, [cplace $d $row $x])}]}
+    }
+    return $right
+}
+
+proc next_x {right} {
+    global gap
+    return [expr {$right + $gap + 0.145}]
+}
+
+# Bias pads: vbp on metal3 along the upper band, vbn on metal2 along the
+# lower band of the delay row.
+proc bias_pad {net x} {
+    global rowg bias_x
+    if {$net eq "vbp"} {
+        set y $rowg(D,pband)
+        mcon_at $x $y
+        via1 $x $y
+        via2 $x $y
+    } else {
+        set y $rowg(D,nband)
+        mcon_at $x $y
+        via1 $x $y
+    }
+    lappend bias_x($net) $x
+}
+
+
+# COMPACT STAGES
+# inverter column: gates combed in the middle, drains joined there
+proc inv_col {row p n x} {
+    global col
+    set right [column $row $p $n $x]
+    to_rail $p
+    to_rail $n
+    set col(pad) [mid_gate [list $p $n]]
+    set col(drain) [drain_li [list $p $n]]
+    return $right
+}
+
+# starving pair: gates in the bands on vbp and vbn, sources on the rails
+proc starve_col {row p n x} {
+    set right [column $row $p $n $x]
+    to_rail $p
+    to_rail $n
+    bias_pad vbp [far_gate $p 1]
+    bias_pad vbn [far_gate $n 1]
+    return $right
+}
+
+# starved inverter: sources from the starving pair on metal1
+proc input_col {row p n x sp sn} {
+    global col
+    set right [column $row $p $n $x]
+    series_m1 $sp $p
+    series_m1 $sn $n
+    set col(pad) [mid_gate [list $p $n]]
+    set col(drain) [drain_li [list $p $n]]
+    return $right
+}
+
+# pseudo-nMOS inverter: load gate on vbp, pull-down gate in the middle
+proc load_col {row p n x} {
+    global col
+    set right [column $row $p $n $x]
+    to_rail $p
+    to_rail $n
+    bias_pad vbp [far_gate $p 1]
+    set col(pad) [mid_gate [list $n]]
+    set col(drain) [drain_li [list $p $n]]
+    return $right
+}
+
+# li on ygc from a drain link to the next gate contact
+proc link {row x1 x2} {
+    global rowg
+    hwire li $x1 $x2 $rowg($row,ygc) 0.085
+}
+
+# metal1 on ygc between two gate contacts, over the drain link between them
+proc jump {row x1 x2} {
+    global rowg
+    set y $rowg($row,ygc)
+    mcon_at $x1 $y
+    mcon_at $x2 $y
+    hwire metal1 $x1 $x2 $y 0.145
+}
+
+# The first tap stage drives its riser to the buffer row from its pMOS drain,
+# clear of the metal1 on ygc.
+proc tap_riser {p} {
+    global dev risers
+    set x [cx $p 1]
+    set y $dev($p,mid)
+    mcon_at $x $y
+    via1 $x $y v
+    lappend risers [list $x $y]
+}
+
+# plain inverter, first tap stage and pseudo-nMOS inverter: C, D and E of a
+# cell, and the T0 driver
+proc tail {row plain_p plain_n tap_p tap_n load_p pull_n x xin} {
+    global col
+    set right [inv_col $row $plain_p $plain_n $x]
+    if {$xin ne ""} {link $row $xin $col(pad)}
+    set xplain $col(drain)
+    set right [inv_col $row $tap_p $tap_n [next_x $right]]
+    link $row $xplain $col(pad)
+    set xtap $col(pad)
+    tap_riser $tap_p
+    set right [load_col $row $load_p $pull_n [next_x $right]]
+    jump $row $xtap $col(pad)
+    return $right
 }
 
 
@@ -489,68 +774,70 @@ units microns
 snap internal
 
 # devices first, so that every size is known before placement
-proc delay_cell_devices {prefix} {
-    global size
-    device ${prefix}_m1 p $size(cell_starve_p)
-    device ${prefix}_m2 p $size(cell_input_p)
-    device ${prefix}_m3 n $size(cell_input_n)
-    device ${prefix}_m4 n $size(cell_starve_n)
-    device ${prefix}_m5 p $size(cell_plain_p)
-    device ${prefix}_m6 n $size(cell_plain_n)
-    device ${prefix}_m7 p $size(cell_load_p)
-    device ${prefix}_m8 n $size(cell_pull_n)
-    return [list [list ${prefix}_m1 ${prefix}_m4] [list ${prefix}_m2 ${prefix}_m3] \
-                 [list ${prefix}_m5 ${prefix}_m6] [list ${prefix}_m7 ${prefix}_m8]]
+# delay row: input mux, T0 driver, cells, added stage, prescaler tap
+set delay_devices {}
+proc ddev {name type sizes} {
+    global delay_devices
+    lappend delay_devices [cdevice $name $type $sizes]
 }
-
-# ROW A: input mux, T0 driver, delay line, added stage, prescaler tap
-device mux_inv_p p $size(mux_inv_p)
-device mux_inv_n n $size(mux_inv_n)
-device mux_clock_p p $size(mux_gate_p)
-device mux_clock_n n $size(mux_gate_n)
-device mux_ring_p p $size(mux_gate_p)
-device mux_ring_n n $size(mux_gate_n)
-device t0_plain_p p $size(t0_plain_p)
-device t0_plain_n n $size(t0_plain_n)
-device t0_load_p p $size(t0_load_p)
-device t0_pull_n n $size(t0_pull_n)
-device added_starve_p p $size(added_starve_p)
-device added_input_p p $size(added_input_p)
-device added_input_n n $size(added_input_n)
-device added_starve_n n $size(added_starve_n)
-device nand_test_p p $size(nand_p)
-device nand_test_n n $size(nand_n)
-device nand_tap_p p $size(nand_p)
-device nand_tap_n n $size(nand_n)
-device ring_out_p p $size(ring_out_p)
-device ring_out_n n $size(ring_out_n)
-
-set columns {}
-lappend columns {mux_inv_p mux_inv_n} {mux_clock_p mux_clock_n} {mux_ring_p ""} {"" mux_ring_n}
-lappend columns {t0_plain_p t0_plain_n} {t0_load_p t0_pull_n}
-set cellnames {dummy_left cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 dummy_right}
-foreach c $cellnames {
-    set cellcols($c) [delay_cell_devices $c]
+ddev mux_inv_p p $size(mux_inv_p)
+ddev mux_inv_n n $size(mux_inv_n)
+ddev mux_clock_p p $size(mux_gate_p)
+ddev mux_clock_n n $size(mux_gate_n)
+ddev mux_ring_p p $size(mux_gate_p)
+ddev mux_ring_n n $size(mux_gate_n)
+ddev t0_plain_p p $size(t0_plain_p)
+ddev t0_plain_n n $size(t0_plain_n)
+ddev t0_load_p p $size(t0_load_p)
+ddev t0_pull_n n $size(t0_pull_n)
+for {set k 1} {$k <= 8} {incr k} {
+    ddev cell${k}_m1 p $size(cell_starve_p)
+    ddev cell${k}_m2 p $size(cell_input_p)
+    ddev cell${k}_m3 n $size(cell_input_n)
+    ddev cell${k}_m4 n $size(cell_starve_n)
+    ddev cell${k}_m5 p $size(cell_plain_p)
+    ddev cell${k}_m6 n $size(cell_plain_n)
+    ddev cell${k}_m7 p $size(cell_load_p)
+    ddev cell${k}_m8 n $size(cell_pull_n)
 }
+ddev added_starve_p p $size(added_starve_p)
+ddev added_input_p p $size(added_input_p)
+ddev added_input_n n $size(added_input_n)
+ddev added_starve_n n $size(added_starve_n)
+ddev nand_test_p p $size(nand_p)
+ddev nand_test_n n $size(nand_n)
+ddev nand_tap_p p $size(nand_p)
+ddev nand_tap_n n $size(nand_n)
+ddev ring_out_p p $size(ring_out_p)
+ddev ring_out_n n $size(ring_out_n)
 
-# ROW B: tap buffers
+# tap buffers: the first stage in the delay row, the others in the buffer row
 set nstages [llength $size(tap_stages)]
+set buffer_devices {}
 for {set k 0} {$k <= 8} {incr k} {
-    for {set s 0} {$s < $nstages} {incr s} {
+    lassign [lindex $size(tap_stages) 0] sp sn
+    ddev tap${k}_0_p p $sp
+    ddev tap${k}_0_n n $sn
+    for {set s 1} {$s < $nstages} {incr s} {
         lassign [lindex $size(tap_stages) $s] sp sn
-        device tap${k}_${s}_p p $sp
-        device tap${k}_${s}_n n $sn
+        lappend buffer_devices [cdevice tap${k}_${s}_p p $sp] [cdevice tap${k}_${s}_n n $sn]
     }
 }
-
-# end dummies on b0 and b8
 foreach k {0 8} {
     lassign $size(end_dummy_$k) sp sn
-    device end${k}_p p $sp
-    device end${k}_n n $sn
+    lappend buffer_devices [cdevice end${k}_p p $sp] [cdevice end${k}_n n $sn]
 }
 
-# ROW C: reference, base mirror, DAC, masters
+# tallest finger of each half
+proc tallest {names type} {
+    global dev
+    set h 0.0
+    foreach name $names {
+        if {$dev($name,type) eq $type} {set h [expr {max($h, $dev($name,w))}]}
+    }
+    return $h
+}
+# row C: reference, base mirror, DAC, masters
 device ref_diode n $size(ref_diode)
 set base_unit [list [expr {[lindex $size(base) 0] / double([lindex $size(base) 2])}] [lindex $size(base) 1] 1]
 set unit_count 0
@@ -686,246 +973,204 @@ row_place C [expr {$res_x + [lindex $res_ring 2] + 0.085 + $gap}] 1.0 8
 set res_y [expr {$rowinfo(C,vss) + [lindex $res_ring 3] - 0.085}]
 getcell $res_cell child 0 0 parent [snap5 $res_x] [snap5 $res_y]
 
-# Row A above row C
-set columns_a $columns
 
-# cell pitch: the wider of a delay cell and a tap buffer, so that every tap
-# buffer sits beside the output of its own cell
-# The first tap buffer stage sits beside its cell, so that the long riser to
-# the tap row loads the buffered tap and not the ring.
-foreach c $cellnames {
-    if {[string match dummy* $c]} {
-        device ${c}_tap_p p [lindex $size(tap_stages) 0 0]
-        device ${c}_tap_n n [lindex $size(tap_stages) 0 1]
-        set first_stage [list ${c}_tap_p ${c}_tap_n]
-    } else {
-        set k [string range $c 4 end]
-        set first_stage [list tap${k}_0_p tap${k}_0_n]
-    }
-    lappend cellcols($c) $first_stage
-}
-set cell_width 0.0
-foreach column $cellcols(cell1) {
-    set cell_width [expr {$cell_width + [column_width $column]}]
-}
-set chain_width 0.0
-for {set s 1} {$s < $nstages} {incr s} {
-    set chain_width [expr {$chain_width + [column_width [list tap0_${s}_p tap0_${s}_n]]}]
-}
-lappend columns_a {tap0_0_p tap0_0_n}
-set cell_extra [expr {max(0.0, $chain_width + 1.2 - $cell_width)}]
-puts "dl_core cell pitch: [format %.3f [expr {$cell_width + $cell_extra}]] um"
-foreach c $cellnames {
-    set first [lindex $cellcols($c) 0]
-    lappend first $cell_extra
-    lappend columns_a $first
-    foreach column [lrange $cellcols($c) 1 end] {lappend columns_a $column}
-}
-lappend columns_a {added_starve_p added_starve_n} {added_input_p added_input_n}
-lappend columns_a {nand_test_p nand_test_n} {nand_tap_p nand_tap_n} {ring_out_p ring_out_n}
-row_columns A $columns_a
-
-# row A tracks
-set ta(vbn) 0
-set ta(jog) 1
-set ta(test_n) 2
-set ta(tap) 2
-set ta(line_in) 3
-set ta(link) 3
-set ta(ring_back) 4
-set ta(test) 5
-set ta(vbp) 6
-row_place A $xstart [expr {$rowinfo(C,vdd) + 3 * $rail_width + 0.8}] 7
-
-
-# WIRING, ROW A
-set yj [track A $ta(jog)]
+# DELAY ROW AND BUFFER ROW
+# The delay row sits above row C with its nMOS half down; the buffer row is
+# flipped onto it and shares its vdd rail and n-well.
+set yvss_d [expr {$rowinfo(C,vdd) + 3 * $rail_width + 1.4}]
+row_setup D $yvss_d 1 [tallest $delay_devices n] [tallest $delay_devices p]
+set pmax_b [tallest $buffer_devices p]
+set nmax_b [tallest $buffer_devices n]
+row_setup B [expr {$rowg(D,vdd) + 2 * $band + $pmax_b + $middle + $nmax_b}] -1 $nmax_b $pmax_b
+set ygc $rowg(D,ygc)
+set ygc_b $rowg(B,ygc)
+set y_test [expr {$rowg(D,vss) - 0.6}]
+set risers {}
+set x_left_d $xstart
 
 # input mux
-set xtn [inverter mux_inv_p mux_inv_n A $ta(test_n)]
-via2 $xtn [track A $ta(test_n)]
-set x_test_left [gate_tap mux_inv_p A $ta(test)]
-via2 $x_test_left [track A $ta(test)]
+set edge_x [inv_col D mux_inv_p mux_inv_n [expr {$xstart + 0.5}]]
+set x_test $col(pad)
+set x_test_n $col(drain)
+set edge_x [column D mux_clock_p mux_clock_n [next_x $edge_x]]
+set edge_x [column D mux_ring_p mux_ring_n [next_x $edge_x]]
+foreach name {mux_clock_p mux_clock_n mux_ring_p mux_ring_n} {
+    col_li $name 0 $ygc
+    col_li $name 1 $ygc
+}
+set x_ck [cx mux_clock_p 0]
+mcon_at $x_ck $ygc
+via1 $x_ck $ygc v
+pin ck_line metal2 $x_ck $ygc
+link D [cx mux_clock_p 1] [cx mux_ring_p 0]
+set x_line_in [expr {([cx mux_clock_p 1] + [cx mux_ring_p 0]) / 2.0}]
 
-set xck [lindex [strips mux_clock_p a $yj] 0]
-strips mux_clock_n a $yj
-pin ck_line metal2 $xck $yj
-set xli [lindex [strips mux_clock_p b [track A $ta(line_in)]] 0]
-strips mux_clock_n b [track A $ta(line_in)]
-via2 $xli [track A $ta(line_in)]
-via2 [gate mux_clock_p [track A $ta(test)] -0.7] [track A $ta(test)]
-via2 [gate mux_clock_n [track A $ta(test_n)] -0.7] [track A $ta(test_n)]
+# The transmission gates take test and test_n in the bands: test on metal1
+# and test_n on metal2 above, the other way round below.
+set x_clock_g [far_gate mux_clock_p g 0]
+set y_top [expr {$dev(mux_clock_p,far) + 0.32}]
+far_gate mux_clock_n g 0
+set y_bottom [expr {$dev(mux_clock_n,far) - 0.32}]
+set x_ring_g [far_gate mux_ring_p g 0]
+far_gate mux_ring_n g 0
 
-via2 [lindex [strips mux_ring_p a [track A $ta(line_in)]] 0] [track A $ta(line_in)]
-set xrb [lindex [strips mux_ring_p b [track A $ta(ring_back)]] 0]
-via2 $xrb [track A $ta(ring_back)]
-set xtn_end [gate mux_ring_p [track A $ta(test_n)] -0.7]
-via2 $xtn_end [track A $ta(test_n)]
-via2 [lindex [strips mux_ring_n a [track A $ta(line_in)]] 0] [track A $ta(line_in)]
-via2 [lindex [strips mux_ring_n b [track A $ta(ring_back)]] 0] [track A $ta(ring_back)]
-via2 [gate mux_ring_n [track A $ta(test)] -0.7] [track A $ta(test)]
-hwire metal3 $xtn $xtn_end [track A $ta(test_n)] 0.17
+vwire metal2 $x_test $y_test $y_top 0.1
+via2 $x_test $y_test
+mcon_at $x_test $ygc
+via1 $x_test $ygc v
+via1 $x_test $y_top v
+hwire metal1 $x_test $x_clock_g $y_top 0.145
+mcon_at $x_clock_g $y_top
+
+mcon_at $x_test_n $ygc
+via1 $x_test_n $ygc v
+vwire metal2 $x_test_n $y_bottom $y_top 0.1
+hwire metal2 $x_test_n $x_ring_g $y_top 0.1
+via1 $x_ring_g $y_top v
+mcon_at $x_ring_g $y_top
+via1 $x_test_n $y_bottom v
+hwire metal1 $x_test_n $x_clock_g $y_bottom 0.145
+mcon_at $x_clock_g $y_bottom
+
+mcon_at $x_ring_g $y_bottom
+via1 $x_ring_g $y_bottom v
+vwire metal2 $x_ring_g $y_test $y_bottom 0.1
+via2 $x_ring_g $y_test
+
+# ring_back leaves the ring gate on metal4 over the nMOS half
+set y_ring_back $dev(mux_ring_n,mid)
+set x_ring_back [cx mux_ring_n 1]
+mcon_at $x_ring_back $y_ring_back
+via1 $x_ring_back $y_ring_back v
+via2 $x_ring_back $y_ring_back
+via3 $x_ring_back $y_ring_back
 
 # T0 driver
-set xdrive [inverter t0_plain_p t0_plain_n A $ta(jog)]
-set xli_end [gate_tap t0_plain_p A $ta(line_in)]
-via2 $xli_end [track A $ta(line_in)]
-hwire metal3 $xli $xli_end [track A $ta(line_in)] 0.17
-strips t0_load_p a rail
-strips t0_pull_n a rail
-via2 [gate t0_load_p [track A $ta(vbp)]] [track A $ta(vbp)]
-set xv [gate t0_pull_n $yj]
-hwire metal2 $xdrive $xv $yj 0.13
-set xlink [lindex [strips t0_load_p b [track A $ta(link)]] 0]
-strips t0_pull_n b [track A $ta(link)]
-via2 $xlink [track A $ta(link)]
-
-# First tap stage: its gate meets the plain-inverter node on metal3 along the
-# tap track, and its output rises on metal4 to row B. The output leaves on the
-# jog track, which the plain node has left by then.
-proc tap_stage {p n xplain} {
-    global yj taps ta
-    via2 $xplain [track A $ta(tap)]
-    set xg [gate_tap $p A $ta(tap)]
-    via2 $xg [track A $ta(tap)]
-    hwire metal3 $xplain $xg [track A $ta(tap)] 0.17
-    set xd [inverter $p $n A $ta(jog)]
-    set xr [expr {$xd + 0.7}]
-    hwire metal2 $xd $xr $yj 0.13
-    stack123 $xr $yj
-    lappend taps $xr
-}
-set taps {}
-tap_stage tap0_0_p tap0_0_n $xdrive
+set edge_x [tail D t0_plain_p t0_plain_n tap0_0_p tap0_0_n t0_load_p t0_pull_n [next_x $edge_x] ""]
+jump D $x_line_in [cx t0_plain_p 0]
+set x_out $col(drain)
 
 # delay cells
-foreach c $cellnames {
-    lassign $cellcols($c) c1 c2 c3 c4 c5
-    lassign $c1 m1 m4
-    lassign $c2 m2 m3
-    lassign $c3 m5 m6
-    lassign $c4 m7 m8
-    lassign $c5 tap_p tap_n
-    if {[string match dummy* $c]} {
-        foreach d [list $m1 $m2 $m3 $m4 $m5 $m6 $m7 $m8 $tap_p $tap_n] {tie_off $d}
-        continue
-    }
-    strips $m1 a rail
-    strips $m4 a rail
-    via2 [gate $m1 [track A $ta(vbp)]] [track A $ta(vbp)]
-    via2 [gate $m4 [track A $ta(vbn)]] [track A $ta(vbn)]
-    series $m1 $m2
-    series $m4 $m3
-    set xin [gate_tap $m2 A $ta(link)]
-    via2 $xin [track A $ta(link)]
-    hwire metal3 $xlink $xin [track A $ta(link)] 0.17
-    gate_bars $m2
-    gate_bars $m3
-    vwire metal1 [gate_x $m2 0] [pad_y $m2 chan] [pad_y $m3 chan] 0.085
-    set x1 [lindex [strips $m2 b $yj] 0]
-    strips $m3 b $yj
-    set x2 [inverter $m5 $m6 A $ta(jog)]
-    hwire metal2 $x1 [gate_tap $m5 A $ta(jog)] $yj 0.13
-    strips $m7 a rail
-    strips $m8 a rail
-    via2 [gate $m7 [track A $ta(vbp)]] [track A $ta(vbp)]
-    hwire metal2 $x2 [gate $m8 $yj] $yj 0.13
-    set xlink [lindex [strips $m7 b [track A $ta(link)]] 0]
-    strips $m8 b [track A $ta(link)]
-    via2 $xlink [track A $ta(link)]
-    tap_stage $tap_p $tap_n $x2
+for {set k 1} {$k <= 8} {incr k} {
+    set c cell$k
+    set x_cell($k) [next_x $edge_x]
+    set edge_x [starve_col D ${c}_m1 ${c}_m4 $x_cell($k)]
+    set edge_x [input_col D ${c}_m2 ${c}_m3 [next_x $edge_x] ${c}_m1 ${c}_m4]
+    link D $x_out $col(pad)
+    set edge_x [tail D ${c}_m5 ${c}_m6 tap${k}_0_p tap${k}_0_n ${c}_m7 ${c}_m8 [next_x $edge_x] $col(drain)]
+    set x_out $col(drain)
 }
+set cell_pitch [expr {$x_cell(8) - $x_cell(7)}]
+puts "dl_core cell pitch: [format %.3f $cell_pitch] um"
 
 # added stage closes the ring
-strips added_starve_p a rail
-strips added_starve_n a rail
-via2 [gate added_starve_p [track A $ta(vbp)]] [track A $ta(vbp)]
-via2 [gate added_starve_n [track A $ta(vbn)]] [track A $ta(vbn)]
-series added_starve_p added_input_p
-series added_starve_n added_input_n
-gate_bars added_input_p
-gate_bars added_input_n
-vwire metal1 [gate_x added_input_p 0] [pad_y added_input_p chan] [pad_y added_input_n chan] 0.085
-set xin [gate_tap added_input_p A $ta(link)]
-via2 $xin [track A $ta(link)]
-hwire metal3 $xlink $xin [track A $ta(link)] 0.17
-set xrb_end [lindex [strips added_input_p b [track A $ta(ring_back)]] 0]
-strips added_input_n b [track A $ta(ring_back)]
-via2 $xrb_end [track A $ta(ring_back)]
-hwire metal3 $xrb $xrb_end [track A $ta(ring_back)] 0.17
+set edge_x [starve_col D added_starve_p added_starve_n [next_x $edge_x]]
+set edge_x [input_col D added_input_p added_input_n [next_x $edge_x] added_starve_p added_starve_n]
+link D $x_out $col(pad)
+set x_back [expr {$edge_x + 0.6}]
+link D $col(drain) $x_back
+mcon_at $x_back $ygc
+via1 $x_back $ygc
+via2 $x_back $ygc
+via3 $x_back $ygc
+vwire metal4 $x_back $ygc $y_ring_back 0.15
+hwire metal4 $x_ring_back $x_back $y_ring_back 0.15
+
+# bias risers from row C land here
+set x_vbn_riser [expr {$x_back + 1.2}]
+set x_vbp_riser [expr {$x_vbn_riser + 1.0}]
 
 # prescaler tap: NAND of b8 and test, then the ring_out inverter
-strips nand_test_p a rail
-strips nand_test_n a rail
-set xn1 [lindex [strips nand_test_p b $yj] 0]
-series nand_test_n nand_tap_n
-gate_bars nand_test_p
-gate_bars nand_test_n
-vwire metal1 [gate_x nand_test_p 0] [pad_y nand_test_p chan] [pad_y nand_test_n chan] 0.085
-set x_test_right [gate_tap nand_test_p A $ta(test)]
-via2 $x_test_right [track A $ta(test)]
-hwire metal3 $x_test_left $x_test_right [track A $ta(test)] 0.17
-pin test metal3 $x_test_right [track A $ta(test)]
+set edge_x [column D nand_test_p nand_test_n [next_x [expr {$x_vbp_riser + 0.5}]]]
+to_rail nand_test_p
+to_rail nand_test_n
+set x_nand_test [mid_gate {nand_test_p nand_test_n}]
+set edge_x [column D nand_tap_p nand_tap_n [next_x $edge_x]]
+to_rail nand_tap_p
+set x_nand_b8 [mid_gate {nand_tap_p nand_tap_n}]
+series_m1 nand_test_n nand_tap_n
+series_m1 nand_test_p nand_tap_p [columns nand_test_p 1] [columns nand_tap_p 1]
+set x_ring_n [drain_li {nand_tap_p nand_tap_n}]
+set edge_x [inv_col D ring_out_p ring_out_n [next_x $edge_x]]
+link D $x_ring_n $col(pad)
+set x_ro [expr {$edge_x + 0.6}]
+link D $col(drain) $x_ro
+mcon_at $x_ro $ygc
+via1 $x_ro $ygc v
+pin ring_out metal2 $x_ro $ygc
+set x_right_d [expr {$x_ro + 0.6}]
 
-strips nand_tap_p a rail
-set xn2 [lindex [strips nand_tap_p b $yj] 0]
-strips nand_tap_n b $yj
-gate_bars nand_tap_p
-gate_bars nand_tap_n
-vwire metal1 [gate_x nand_tap_p 0] [pad_y nand_tap_p chan] [pad_y nand_tap_n chan] 0.085
-set x_b8_in [gate_tap nand_tap_p A $ta(test_n)]
-via2 $x_b8_in [track A $ta(test_n)]
-hwire metal2 $xn1 $xn2 $yj 0.13
+vwire metal2 $x_nand_test $y_test $ygc 0.1
+via2 $x_nand_test $y_test
+via1 $x_nand_test $ygc v
+mcon_at $x_nand_test $ygc
+hwire metal3 [expr {$x_test - 0.4}] $x_nand_test $y_test 0.15
+pin test metal3 [expr {$x_test - 0.3}] $y_test
 
-set xro [inverter ring_out_p ring_out_n A $ta(jog)]
-hwire metal2 $xn2 [gate_tap ring_out_p A $ta(jog)] $yj 0.13
-pin ring_out metal2 $xro $yj
+# bias lines along the bands
+set xs [lsort -real $bias_x(vbn)]
+hwire metal2 [lindex $xs 0] $x_vbn_riser $rowg(D,nband) 0.14
+via2 $x_vbn_riser $rowg(D,nband)
+via3 $x_vbn_riser $rowg(D,nband)
+set xs [lsort -real $bias_x(vbp)]
+hwire metal3 [lindex $xs 0] $x_vbp_riser $rowg(D,pband) 0.15
+via3 $x_vbp_riser $rowg(D,pband)
 
 
-# ROW B: tap buffers, one beside each tap riser
-set columns_b {}
+# BUFFER ROW
+# Every buffer starts on the riser of its first stage.
 for {set k 0} {$k <= 8} {incr k} {
-    for {set s 1} {$s < $nstages} {incr s} {
-        if {$s == 1} {
-            lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n 0.0 [expr {[lindex $taps $k] + 0.9}]]
-        } else {
-            lappend columns_b [list tap${k}_${s}_p tap${k}_${s}_n]
-        }
-    }
-    if {$k == 0 || $k == 8} {
-        lappend columns_b [list end${k}_p end${k}_n]
-    }
-}
-row_columns B $columns_b
-set tb(jog) 0
-set tb(tap) 1
-set tb(load) 2
-row_place B $xstart [expr {$rowinfo(A,vdd) + 3 * $rail_width + 0.8}] 3
-set ybj [track B $tb(jog)]
-set ybt [track B $tb(tap)]
-set ybl [track B $tb(load)]
-
-set buffer_out {}
-for {set k 0} {$k <= 8} {incr k} {
-    set xt [lindex $taps $k]
-    vwire metal4 $xt $yj $ybt 0.17
-    via3 $xt $ybt
-    set xv [gate_tap tap${k}_1_p B $tb(tap)]
-    via2 $xv $ybt
-    hwire metal3 $xt $xv $ybt 0.17
-    set xd [inverter tap${k}_1_p tap${k}_1_n B $tb(jog)]
+    lassign [lindex $risers $k] xr yr
+    vwire metal2 $xr $yr $ygc_b 0.1
+    via1 $xr $ygc_b v
+    mcon_at $xr $ygc_b
+    set edge_x [inv_col B tap${k}_1_p tap${k}_1_n $xr]
     for {set s 2} {$s < $nstages} {incr s} {
-        set xv [gate_tap tap${k}_${s}_p B $tb(jog)]
-        hwire metal2 $xd $xv $ybj 0.13
-        set xd [inverter tap${k}_${s}_p tap${k}_${s}_n B $tb(jog)]
+        set xd $col(drain)
+        set edge_x [inv_col B tap${k}_${s}_p tap${k}_${s}_n [next_x $edge_x]]
+        link B $xd $col(pad)
     }
-    pin b$k metal2 $xd $ybj
-    lappend buffer_out $xd
+    set xd $col(drain)
     if {$k == 0 || $k == 8} {
-        hwire metal2 $xd [gate_tap end${k}_p B $tb(jog)] $ybj 0.13
-        inverter end${k}_p end${k}_n B $tb(load)
+        set edge_x [inv_col B end${k}_p end${k}_n [next_x $edge_x]]
+        link B $xd $col(pad)
+        set xpin [expr {($xd + $col(pad)) / 2.0}]
+    } else {
+        set xpin [expr {$xd + 0.6}]
+        link B $xd $xpin
     }
+    mcon_at $xpin $ygc_b
+    via1 $xpin $ygc_b v
+    pin b$k metal2 $xpin $ygc_b
+    set x_buffer($k) $xpin
 }
+set x_right_b [expr {$edge_x + 0.6}]
+
+# b8 also feeds the prescaler tap
+set x_b8 [expr {$x_buffer(8) + 0.7}]
+hwire metal2 $x_buffer(8) $x_b8 $ygc_b 0.1
+via2 $x_b8 $ygc_b
+hwire metal3 $x_b8 $x_nand_b8 $ygc_b 0.15
+via2 $x_nand_b8 $ygc_b
+vwire metal2 $x_nand_b8 $ygc_b $ygc 0.1
+via1 $x_nand_b8 $ygc v
+mcon_at $x_nand_b8 $ygc
+
+# WELL AND TAPS
+set x_well0 [expr {$x_left_d - 0.3}]
+set x_well1 [expr {max($x_right_d, $x_right_b) + 0.3}]
+rect nwell $x_well0 [expr {$rowg(D,yp) - 0.18}] $x_well1 [expr {$rowg(B,yp) + 0.18}]
+proc tap_strip {y x0 x1 diff contact} {
+    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect li $x0 [expr {$y - 0.24}] $x1 [expr {$y + 0.24}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+}
+set x_tap0 [expr {$x_well0 + 0.3}]
+set x_tap1 [expr {$x_well1 - 0.3}]
+tap_strip $rowg(D,vss) $x_tap0 $x_tap1 psd psc
+tap_strip $rowg(D,vdd) $x_tap0 $x_tap1 nsd nsc
+tap_strip $rowg(B,vss) $x_tap0 $x_tap1 psd psc
 
 
 # WIRING, ROW C
@@ -986,19 +1231,13 @@ stack12 $res_x [track C $tr(nref)]
 lappend trunk($tr(nref)) $res_x
 pin iref metal1 $res_x [expr {$res_y + [lindex $res_metal 1] + 0.4}]
 
-# bias risers to row A beyond the right end of row C
-set x_vbn_riser [expr {$rowinfo(C,x1) + 0.6}]
-set x_vbp_riser [expr {$rowinfo(C,x1) + 1.6}]
+# bias risers from row C to the bands of the delay row
 lappend trunk($tr(vbn)) $x_vbn_riser
 lappend trunk($tr(vbp)) $x_vbp_riser
 via3 $x_vbn_riser [track C $tr(vbn)]
 via3 $x_vbp_riser [track C $tr(vbp)]
-vwire metal4 $x_vbn_riser [track C $tr(vbn)] [track A $ta(vbn)] 0.17
-vwire metal4 $x_vbp_riser [track C $tr(vbp)] [track A $ta(vbp)] 0.17
-via3 $x_vbn_riser [track A $ta(vbn)]
-via3 $x_vbp_riser [track A $ta(vbp)]
-hwire metal3 [expr {$xstart + 1.0}] $x_vbn_riser [track A $ta(vbn)] 0.17
-hwire metal3 [expr {$xstart + 1.0}] $x_vbp_riser [track A $ta(vbp)] 0.17
+vwire metal4 $x_vbn_riser [track C $tr(vbn)] $rowg(D,nband) 0.17
+vwire metal4 $x_vbp_riser [track C $tr(vbp)] $rowg(D,pband) 0.17
 
 foreach t [array names trunk] {
     set xs [lsort -real $trunk($t)]
@@ -1007,35 +1246,29 @@ foreach t [array names trunk] {
 pin nref metal3 [lindex [lsort -real $trunk($tr(nref))] 0] [track C $tr(nref)]
 
 
-# b8 also feeds the prescaler tap in row A
-set xd [lindex $buffer_out 8]
-via2 $xd $ybl
-via3 $xd $ybl
-vwire metal4 $xd $ybl [track A $ta(test_n)] 0.17
-via3 $xd [track A $ta(test_n)]
-hwire metal3 $xd $x_b8_in [track A $ta(test_n)] 0.17
-
 
 # SUPPLIES
 # rails of every row meet two metal2 straps at the left end
 set x_vss_strap 1.5
 set x_vdd_strap $rowinfo(vdd_strap_left)
-set x_right [expr {max($rowinfo(A,x1), $rowinfo(B,x1), $rowinfo(C,x1))}]
+set x_right [expr {max($x_tap1, $rowinfo(C,x1))}]
 set ybottom [expr {$rowinfo(C,vss) - $rail_width}]
-set ytop [expr {$rowinfo(B,vdd) + $rail_width}]
+set ytop [expr {$rowg(B,vss) + $rail_width}]
 rect metal2 [expr {$x_vss_strap - 0.5}] $ybottom [expr {$x_vss_strap + 0.5}] $ytop
 rect metal2 [expr {$x_vdd_strap - 0.4}] $ybottom [expr {$x_vdd_strap + 0.4}] $ytop
-foreach row {A B C} {
-    set yvss $rowinfo($row,vss)
-    set yvdd $rowinfo($row,vdd)
-    rect metal1 [expr {$x_vss_strap - 0.5}] [expr {$yvss - $rail_width}] $rowinfo($row,x1) [expr {$yvss + 0.115}]
-    rect metal1 [expr {$x_vdd_strap - 0.4}] [expr {$yvdd - 0.115}] $rowinfo($row,x1) [expr {$yvdd + $rail_width}]
-    via1 $x_vss_strap [expr {$yvss - 0.2}]
-    via1 $x_vdd_strap [expr {$yvdd + 0.2}]
+rect metal1 [expr {$x_vss_strap - 0.5}] [expr {$rowinfo(C,vss) - $rail_width}] $rowinfo(C,x1) [expr {$rowinfo(C,vss) + 0.115}]
+rect metal1 [expr {$x_vdd_strap - 0.4}] [expr {$rowinfo(C,vdd) - 0.115}] $rowinfo(C,x1) [expr {$rowinfo(C,vdd) + $rail_width}]
+via1 $x_vss_strap [expr {$rowinfo(C,vss) - 0.2}]
+via1 $x_vdd_strap [expr {$rowinfo(C,vdd) + 0.2}]
+set vss_rails [list $rowg(D,vss) $rowg(B,vss)]
+foreach y $vss_rails {
+    rect metal1 [expr {$x_vss_strap - 0.5}] [expr {$y - 0.24}] $x_tap1 [expr {$y + 0.24}]
+    via1 $x_vss_strap $y
 }
+rect metal1 [expr {$x_vdd_strap - 0.4}] [expr {$rowg(D,vdd) - 0.24}] $x_tap1 [expr {$rowg(D,vdd) + 0.24}]
+via1 $x_vdd_strap $rowg(D,vdd)
 pin vss metal2 $x_vss_strap [expr {$ybottom + 0.5}]
 pin vdd metal2 $x_vdd_strap [expr {$ybottom + 0.5}]
-
 
 # GUARD RING
 # A substrate ring round the whole core, on vss through every vss rail
@@ -1055,8 +1288,9 @@ foreach {xa ya xb yb} [list $ring_x0 $ring_y0 $ring_x1 $ring_y0  $ring_x0 $ring_
         rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xa + 0.085}] [expr {$yb - 0.3}]
     }
 }
-foreach row {A B C} {
-    rect metal1 $ring_x0 [expr {$rowinfo($row,vss) - $rail_width}] $x_vss_strap [expr {$rowinfo($row,vss) + 0.115}]
+rect metal1 $ring_x0 [expr {$rowinfo(C,vss) - $rail_width}] $x_vss_strap [expr {$rowinfo(C,vss) + 0.115}]
+foreach y $vss_rails {
+    rect metal1 $ring_x0 [expr {$y - 0.24}] $x_vss_strap [expr {$y + 0.24}]
 }
 
 
