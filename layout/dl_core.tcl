@@ -571,23 +571,30 @@ proc poly_contact {x y} {
 }
 
 # Gates on the middle line: the fingers of every device given reach a poly
-# comb on ygc, contacted beside the first source column of the first device.
-proc mid_gate {names} {
+# comb on ygc, contacted beside the first source column of the first device
+# unless the gate is contacted elsewhere.
+proc mid_gate {names {contact 1}} {
     global dev rowg
     set first [lindex $names 0]
     set ygc $rowg($dev($first,row),ygc)
     set xc [cx $first 0]
+    set xl [expr {$xc + 0.165}]
     set xr $xc
     foreach name $names {
         set hl [expr {$dev($name,l) / 2.0}]
         for {set i 0} {$i < $dev($name,nf)} {incr i} {
             set x [gx $name $i]
             rect poly [expr {$x - $hl}] $dev($name,edge) [expr {$x + $hl}] $ygc
+            set xl [expr {min($xl, $x - $hl)}]
             set xr [expr {max($xr, $x + $hl)}]
         }
     }
-    rect poly [expr {$xc - 0.165}] [expr {$ygc - 0.135}] $xr [expr {$ygc + 0.135}]
-    poly_contact $xc $ygc
+    if {$contact} {
+        rect poly [expr {$xc - 0.165}] [expr {$ygc - 0.135}] $xr [expr {$ygc + 0.135}]
+        poly_contact $xc $ygc
+    } elseif {$xr - $xl > 0.2} {
+        rect poly $xl [expr {$ygc - 0.135}] $xr [expr {$ygc + 0.135}]
+    }
     return $xc
 }
 
@@ -721,6 +728,24 @@ proc load_col {row p n x} {
     to_rail $n
     bias_pad vbp [far_gate $p 1]
     set col(pad) [mid_gate [list $n]]
+    set col(drain) [drain_li [list $p $n]]
+    return $right
+}
+
+# First inverter of a tap buffer: its riser from the delay row ends on a gate
+# contact over its pMOS drain in the band by the vdd rail, which keeps the
+# riser out of the pMOS half of the buffer row.
+proc riser_col {row p n x_riser y_riser} {
+    global col dev
+    set right [column $row $p $n [expr {$x_riser - $dev($p,dx)}]]
+    to_rail $p
+    to_rail $n
+    mid_gate [list $p $n] 0
+    set xc [far_gate $p 1 0]
+    set yc [expr {$dev($p,far) + $dev($p,s) * 0.32}]
+    vwire metal2 $x_riser $y_riser $yc 0.07
+    via1 $x_riser $yc v
+    mcon_at $x_riser $yc
     set col(drain) [drain_li [list $p $n]]
     return $right
 }
@@ -1121,10 +1146,7 @@ via3 $x_vbp_riser $rowg(D,pband)
 # Every buffer starts on the riser of its first stage.
 for {set k 0} {$k <= 8} {incr k} {
     lassign [lindex $risers $k] xr yr
-    vwire metal2 $xr $yr $ygc_b 0.1
-    via1 $xr $ygc_b v
-    mcon_at $xr $ygc_b
-    set edge_x [inv_col B tap${k}_1_p tap${k}_1_n $xr]
+    set edge_x [riser_col B tap${k}_1_p tap${k}_1_n $xr $yr]
     for {set s 2} {$s < $nstages} {incr s} {
         set xd $col(drain)
         set edge_x [inv_col B tap${k}_${s}_p tap${k}_${s}_n [next_x $edge_x]]
