@@ -1,27 +1,51 @@
 # dl_core layout
 
-The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's device generators, and `make layout` writes build/layout/dl_core.gds. Every device size is a parameter at the top of the script, in the units of the schematic (total width, length, fingers), and each group is drawn by a loop over one proc: a delay cell, a tap buffer stage, a mirror unit. Placement and wires are written out in the script.
+The core is drawn by one Magic Tcl script (layout/dl_core.tcl) from the kit's device generators, and `make layout` writes build/layout/dl_core.gds. Every device size is a parameter at the top of the script, in the units of the schematic (total width, length, fingers), and each group is drawn by a loop over a few procs: a column of the delay row, a tap buffer, a mirror unit. Placement and wires are written out in the script.
 
 ![dl_core layout](../dl_core_layout.png)
 
 ## Floorplan
 
-Each row holds pMOS above and nMOS below a routing channel. The devices sit against the channel, first gates of a column on one line, and every device has its own guard ring tied to its rail. A substrate ring on vss surrounds the core.
+The core has three rows. The delay row and the buffer row are drawn like standard-cell rows, and the bias row keeps the earlier floorplan.
 
-- Bias row (bottom): the iref resistor, then the 51 mirror units of the base current (20) and the five DAC bits (31), spread evenly over both sides of the reference diode. A dummy unit ends each side, and the side without the bit-0 unit gets one more. The vbp master and the pMOS copy into the vbn master flank the reference diode in the upper half, and the DAC switches and the vbn master close the row. The reference diode, both masters and the copy are drawn by one proc (mirror_device). Eight channel tracks carry vbn, dac0 to dac4, vbp and nref, and vbp and vbn rise on metal4 to the delay row.
-- Delay row (middle): input mux, T0 driver, a dummy cell, cells 1 to 8, a dummy cell, the added stage and the prescaler tap. Each cell slot holds the four device columns of the cell and the first stage of its tap buffer. The plain-inverter node reaches the pseudo-nMOS gate on the jog track and the first tap stage on metal3 along the tap track, the cell output goes on to the next cell on metal3 along the link track, and the first stage's output rises on metal4 to the tap row. The cells sit at one pitch of 10.25 um, five columns of 2.05 um, which is the least that single-finger devices with their own guard rings allow. The second and third tap stages (4.62 um) fit inside it. The dummy cells have the same columns, every terminal on its rail.
-- Tap row (top): the second and third stages of the nine tap buffers, each above its own cell, and after b0 and b8 the end dummies, the tap inverters of a source unit and of a sink unit.
+- Delay row (middle): input mux, T0 driver, cells 1 to 8, the added stage and the prescaler tap, nMOS half down. A p-tap strip lies under the vss rail, and an n-tap strip on the vdd rail at the top.
+- Buffer row (top): the second and third stages of the nine tap buffers, each over its own cell, and the end dummies after b0 and b8. The row is flipped onto the delay row, so both pMOS halves sit in one n-well on the shared vdd rail. A p-tap strip lies under its vss rail at the top.
+- Bias row (bottom): the iref resistor, the 51 mirror units of the base current (20) and the five DAC bits (31) spread over both sides of the reference diode, the masters, the DAC switches and the vbn master, every device in its own guard ring, with eight channel tracks on metal3. It is unchanged and sets the width of the core.
 
-Every device of the cell, the T0 driver and the added stage has one finger, as in the schematic, except the starving pMOS (11.7 um in two fingers), which sets the height of the delay row's upper half. The bias row sets the width of the core: its units of l = 1 um, each in its own guard ring, run well past the 133 um of the delay row. Only the bias nets run the full width, and their capacitance does not slow the ring.
+Every column of the delay row is a pMOS over an nMOS that share their first contact column. The diffusions of each half meet the middle on one line, and the middle (1.0 um between the halves) holds the gate contacts and the drain links on one line. A cell is five columns:
 
-The script also handles fingered devices of length 0.25 um and more (gate contacts at both ends of each finger, both rows joined on metal1) and straps a fingered device before its series link.
+| Column | pMOS, nMOS | Gates | Drains |
+|---|---|---|---|
+| starving pair | XM1, XM4 | vbp in the upper band, vbn in the lower band | rail_p, rail_n to the next column on metal1 |
+| starved inverter | XM2, XM3 | in, on the middle line | stage1 |
+| plain inverter | XM5, XM6 | stage1 | the plain node s_k |
+| first tap stage | tap stage 1 | s_k | tap_k_1, up to the buffer row |
+| pseudo-nMOS | XM7, XM8 | vbp in the upper band, s_k in the middle | t_k |
+
+Each drain link leaves on li along the middle line to the gate contact of the next column, which sits beside that column's first source contact. The plain node reaches the pull-down XM8 on metal1 over the tap stage's drain, and the cell output reaches the next cell's input on li across its starving pair. The T0 driver is the last three columns of a cell, and the added stage the first two. Cells 1 and 8 therefore see the same neighbours as the inner cells, and the earlier dummy cells are left out, since they would only lengthen t0 and ring_back.
+
+The long and slow nets are kept off the middle line:
+
+| Net | Route |
+|---|---|
+| vbp | metal3 along the upper band, one pad on each bias gate |
+| vbn | metal2 along the lower band |
+| vbp, vbn from the bias row | metal4 risers after the added stage |
+| tap_k_1 | metal2 from the first stage's pMOS drain to a gate contact of the buffer's next stage in the band by the vdd rail |
+| ring_back | metal4 over the nMOS half, from the added stage to the ring gate of the mux |
+| test | metal3 under the vss rail, to the mux and the prescaler tap |
+| test_n | metal1 and metal2 in the bands of the mux |
+| b0 to b8 | li in the buffer row's middle, then metal2 (b8 on metal3 to the prescaler tap) |
+
+A device of the delay and buffer rows is tiled from single-finger generator cells (`guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0`) at the contact pitch (l + 0.29 um), so that neighbouring fingers share their contact column exactly, and its gates are joined by a poly comb with one contact. Even contact columns are sources, odd ones drains. The sizes can grow in width and fingers without hand edits: the row heights follow the tallest finger of each half, the cell pitch follows the columns, and a cell drawn with every delay-cell width 1.5 times (XM1 in three fingers, XM4 and XM7 in two) or 2 times (XM1 in four fingers, XM2, XM4, XM7 and XM8 in two) passes DRC and LVS against a delay_cell.spice scaled the same way. These two cases were run on scratch copies and are not committed.
 
 | Figure | Value |
 |---|---|
-| Size | 188.0 x 62.5 um |
-| Area (signoff figure dl_core.area_um2) | 11744 um² |
-| Cell pitch | 10.25 um |
-| Wiring capacitance (dl_core.wiring_fF) | 846 fF |
+| Size | 188.0 x 48.6 um |
+| Area (signoff figure dl_core.area_um2) | 9135 um² |
+| Delay and buffer rows | 61.6 x 22.3 um |
+| Cell pitch | 5.59 um |
+| Wiring capacitance (dl_core.wiring_fF) | 512 fF |
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
@@ -29,64 +53,50 @@ doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python mod
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 7f52b3d and again on the final sizes (starving devices 1.5 times wider, base of 20 units), in the run of `make test` before the CI run named in the README: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match of 158 devices and 21 ports, and capacitance extraction. The planted layout fault (base mirror drains on the bit-4 DAC track) applies to the script without offset and is caught by LVS. The size, area and wiring in the table above are those of the final sizes.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 476c428: no DRC violation in the KLayout deck or in Magic's full rules (latch-up tap distance included), an LVS match of 158 devices and 21 ports, capacitance extraction, and the planted layout fault (base mirror drains on the bit-4 DAC track) caught by LVS.
 
 ## Wiring
 
-Wiring capacitance of the nodes of one cell, summed over every extracted capacitor on the net (build/extracted/dl_core.spice from `signoff extract`):
+Capacitance of each net, summed over every extracted capacitor on it (build/extracted/dl_core.spice from `signoff extract signoff/hutch_pulse_core.toml dl_core`, final sizes):
 
-| Node | First cut, commit 90797c8 layout (fF) | Plain-node taps, commit bbe708e (fF) | First-cut cell on plain-node taps, commit 7f52b3d (fF) |
-|---|---|---|---|
-| cell output (t1) | 7.4 | 6.6 | 5.7 |
-| T0 output (t0) | 8.9 | 8.6 | 7.1 |
-| first stage (stage1) | 4.7 | 6.0 | 4.7 |
-| plain node (s1, the tap) | 3.1 | 6.6 | 5.6 |
-| starving drains (rail_n, rail_p) | 1.3, 3.2 | 3.9, 3.3 | 1.3, 3.2 |
-| first tap stage output, riser to the tap row (tap1_1) | | 5.8 | 6.3 |
+| Net | Channel floorplan, commit 8223e73 (fF) | Standard-cell rows, commit 476c428 (fF) |
+|---|---|---|
+| T0 output (t0) | 7.54 | 1.28 |
+| T0 plain node (drive) | 5.65 | 1.15 |
+| first stage (xcell4_stage1) | 4.71 | 0.95 |
+| plain node (s4, the tap) | 5.65 | 1.13 |
+| cell output (t4) | 6.06 | 1.28 |
+| starving drains (xcell4_rail_n, xcell4_rail_p) | 1.66, 3.29 | 0.71, 1.51 |
+| first tap stage output (tap4_1) | 6.11 | 1.85 |
+| second tap stage output (tap4_2) | 5.77 | 1.31 |
+| buffered tap (b4) | 2.87 | 1.16 |
+| ring's return (ring_back) | 28.83 | 5.92 |
+| mux output (line_in) | 8.21 | 1.39 |
 
-Most of it comes from the channel: every gate line and drain strip crosses seven tracks, and the cell output runs one pitch on metal3. The cell's switching devices are 0.85 to 2.5 um wide and load each node with a few fF, so at the present sizes the wiring is about half of every node. The ring's return (ring_back, from the added stage to the input mux along the whole delay row on metal3) carries 27.8 fF, which slows the test-mode ring but not the windows.
+Cells 1 and 8 match cell 4 within 0.05 fF, and tap0_1 to tap8_1 lie between 1.81 and 1.88 fF. What is left on each node is mostly the li of its own contact columns beside the source columns on the rails.
+
+rail_p misses its aim of 1 fF. Of its 1.51 fF, 1.05 fF is to vdd, most of it the li on the 5.85 um contact columns of XM1 running beside XM1's own vdd columns. The total length of those columns is the width of XM1 whatever the finger count, so more fingers do not help. The generator's contact coverage (diffcov) would shorten them, but at the price of source resistance in the starving device, which a capacitance-only extraction would not show, so it was not used.
 
 ## Cell delay, schematic against extracted
 
-D is the mean cell delay from dl_core_sweep (`python3 -m hutch_pulse.records windows`, with --core build/extracted/dl_core.spice for the extracted core), 25 C, 1.8 V.
+`python3 -m hutch_pulse.records windows --corner C --codes 0 15 31`, with `--core` on the extraction of commit 476c428 (dl_core_sweep, 25 C, 1.8 V, final sizes):
 
-| Sizes, layout | tt, code 15, schematic | tt, code 15, extracted | ss, code 31, schematic | ss, code 31, extracted |
-|---|---|---|---|---|
-| First cut, commit 90797c8 | 103.9 ps | 212.0 ps | 105.9 ps | 218.5 ps |
-| Plain-node taps, commit bbe708e | 129.2 ps | 219.5 ps | 129.5 ps | 228.1 ps |
-| First-cut cell on plain-node taps, commit 7f52b3d | 95.0 ps | 199.9 ps | 106.6 ps | 225.7 ps |
-| Final sizes (starving devices 1.5 times wider, base of 20 units) | 92.7 ps | 195.3 ps | 106.2 ps | 225.1 ps |
+| Corner, view | D, code 0 / 15 / 31 (ps) | Window 1 (ps) | Ring (MHz) |
+|---|---|---|---|
+| tt, schematic | 104.6 / 92.7 / 89.7 | 121.8 / 92.9 / 79.3 | 501.8 / 564.8 / 583.2 |
+| tt, extracted, commit 476c428 | 126.5 / 112.4 / 108.9 | 145.0 / 110.5 / 94.2 | 406.9 / 456.7 / 470.6 |
+| tt, extracted, channel floorplan | 218.4 / 195.3 / 190.0 | 256.9 / 195.5 / 165.9 | 226.4 / 252.4 / 259.1 |
+| ss, schematic | 119.5 / 107.8 / 106.2 | 134.2 / 102.6 / 88.6 | 438.1 / 484.1 / 491.1 |
+| ss, extracted, commit 476c428 | 145.5 / 131.1 / 129.0 | 162.6 / 123.9 / 106.7 | 353.0 / 390.4 / 396.3 |
+| ss, extracted, channel floorplan | 251.3 / 228.0 / 225.1 | 288.9 / 219.8 / 188.3 | 196.5 / 215.6 / 218.0 |
 
-The first cut's figures came from the taps deck of the recorded code sweep (hutch_pulse.records.cell_delays), which measures D on the buffered taps as dl_core_sweep does on t0 and t8.
+The extracted cell delay is now 1.21 times the schematic one at tt code 15 and at ss code 31, against 2.1 times on the channel floorplan, and the extracted ring at code 31 runs at 81 % of the schematic's at both corners. The channel floorplan's rows are from the note "Taps on the plain-inverter node", section "Final size set on the extracted core".
 
-On the present sizes the extracted cell delay is 2.1 times the schematic one at both points. The cell's devices are small, so the 5 to 7 fF of wire on each node weighs more than it did on the wider set of commit bbe708e (1.7 times), although the extracted D itself is 19.6 ps shorter at tt, code 15 and 2.4 ps shorter at ss, code 31. The windows and ring frequencies of both views, and what they mean for the aims, are in the note "Taps on the plain-inverter node".
+## What did not work
 
-## First cut on the extracted core
+- The generator's own fingers. With nf above 1 and l under 0.26 um it places the poly contacts of alternate fingers at opposite ends (its min_allc rule), and turning topc or botc off does not change that. Such a device cannot have one gate contact on the middle line, so the rows tile single-finger cells instead.
+- Shared diffusion between devices of different widths. Each generator cell cuts its own contacts, so two cells can share a contact column only where the columns are the same height. Series devices (the starving pair and the starved inverter, the NAND stack) therefore sit on separate diffusions with a metal1 link.
 
-The figures below are the first cut's (taps on the cell outputs), kept for the record.
+## History
 
-### Trim step
-
-The core bench (hutch_pulse.core_step, bench core) runs the test-mode ring on the extracted netlist at 25 C and 1.8 V, searches the code whose ring frequency is nearest 4.0 GHz / K (502.0 MHz) and prints the larger relative step to its neighbours. From `signoff sim signoff/hutch_pulse_core.toml core --corner C`, commit 90797c8:
-
-| Corner | Code picked | Ring at that code | Ring at code 16 | step_pct |
-|---|---|---|---|---|
-| tt | 31 | 264.7 MHz | 237.1 MHz | 0.506 % |
-| ss | 31 | 225.2 MHz | 202.6 MHz | 0.471 % |
-| ff | 31 | 307.8 MHz | 275.3 MHz | 0.520 % |
-
-These figures came from a search on a constant K (7.9675), which sent the unreachable target to code 31. The trim now takes K over the code (note "The trim takes K over the code"), whose prediction falls with the code, so the same out-of-reach target now lands at the slow end: in the CI run on a clean clone the core bench picked code 1 at every corner and gave 2.984 % at tt, 3.011 % at ss and 2.899 % at ff (extracted), and trim_step misses at ss. It stands in signoff/pending until the cell is sized for its wiring.
-
-### The first cut's extracted ring ran at half the schematic frequency
-
-The extracted cell delay is about twice the schematic one, so the ring at code 31 reaches 264.7 MHz at tt against the 502 MHz that the trim needs (571 MHz on the schematic in the recorded code sweep, hutch-pulse, Results at the typical corner). With every extracted capacitor removed, the extracted netlist gives the schematic's delay to within 0.1 ps, so the loss is wiring capacitance alone. The cells' devices are 0.85 to 2.5 um wide and load each node with a few fF, and the wiring adds about 7.4 fF on each tap (channel crossings, the metal3 link to the next cell, the gate line of the first tap stage) and 1 to 5 fF on the inner nodes.
-
-Three floorplans were extracted, with the ring at code 31 at tt:
-
-| Floorplan | Wiring on a tap | Ring at code 31 |
-|---|---|---|
-| Devices hung from their rails, taps lifted to the tap row | 12.7 fF | 214.7 MHz |
-| Devices against the channel, taps lifted to the tap row | 9.3 fF | 256.3 MHz |
-| Devices against the channel, first tap stage beside its cell | 7.4 fF | 264.7 MHz |
-
-The remaining gap cannot be closed by the layout alone. The cell has to be sized for its wiring (wider starving and stage devices at the same ratios, or fewer and stronger stages), and the layout then redrawn from the new sizes, which the script takes as parameters.
+The first floorplans placed every device in its own guard ring, pMOS and nMOS on either side of a routing channel of seven tracks, at a cell pitch of 10.25 um (188.0 x 62.5 um, 11744 um², 846 fF of wiring). Every gate line and drain strip crossed the channel, so every node of a cell carried 5 to 7 fF of wire, and the extracted cell delay stayed 1.7 to 2.1 times the schematic one over the size sets of commits 90797c8, bbe708e and 7f52b3d and the final sizes. Within that floorplan, moving the devices against the channel and the first tap stage beside its cell took the wire on a tap of the first cut from 12.7 to 7.4 fF (commit 90797c8). The standard-cell rows replaced that floorplan for the delay line and the tap buffers.
