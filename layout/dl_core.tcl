@@ -116,12 +116,6 @@ proc stack12 {x y} {
     via2 $x $y
 }
 
-proc stack123 {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
-}
-
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box values [snap5 [expr {$x - 0.1}]] [snap5 [expr {$y - 0.1}]] [snap5 [expr {$x + 0.1}]] [snap5 [expr {$y + 0.1}]]
@@ -130,7 +124,7 @@ proc pin {name layer x y} {
 }
 
 
-# DEVICE CELLS
+# DEVICE CELLS OF ROW C
 # A generated device cell is centred on its origin. Every device has its own
 # guard ring, with first metal on the side that meets its supply rail.
 proc device {name type sizes} {
@@ -336,28 +330,8 @@ proc tie_off {name} {
     rect metal1 $x0 $yin $x1 $dev($name,rail)
 }
 
-# Series devices: strip b of the first to strip a of the second, across
-# both rings, on metal2 in the middle of the height that both strips share.
-# Fingered devices first get their straps, on opposite sides of the two.
-proc series {first second} {
-    global dev
-    if {$dev($first,nf) > 1} {strips $first b none_chan}
-    if {$dev($second,nf) > 1} {strips $second a none_rail}
-    set lo [expr {max($dev($first,cy) - $dev($first,w) / 2.0, $dev($second,cy) - $dev($second,w) / 2.0)}]
-    set hi [expr {min($dev($first,cy) + $dev($first,w) / 2.0, $dev($second,cy) + $dev($second,w) / 2.0)}]
-    if {$hi - $lo < 0.32} {
-        error "devices $first and $second share too little strip height for their link"
-    }
-    set y [expr {($lo + $hi) / 2.0}]
-    set x1 [contact_x $first 1]
-    set x2 [contact_x $second 0]
-    via1 $x1 $y v
-    via1 $x2 $y v
-    hwire metal2 $x1 $x2 $y 0.13
-}
 
-
-# ROWS
+# ROW C
 # A row is a list of columns, each with a pMOS above, an nMOS below or both,
 # their first gates on one vertical line. The supply rails run along the
 # outer ring sides, and the routing channel lies between the two halves.
@@ -424,19 +398,6 @@ proc row_place {row x0 yvss tracks} {
         }
         set previous $p
     }
-}
-
-proc column_width {column} {
-    global gap
-    lassign $column p n
-    set left 0.0
-    set next 0.0
-    foreach d [list $p $n] {
-        if {$d eq ""} continue
-        set left [expr {max($left, [half_width $d] + [gate_x_rel $d])}]
-        set next [expr {max($next, [half_width $d] - [gate_x_rel $d])}]
-    }
-    return [expr {$left + $next + $gap}]
 }
 
 proc gate_x_rel {name} {
@@ -776,8 +737,8 @@ proc tap_riser {p} {
     lappend risers [list $x $y]
 }
 
-# plain inverter, first tap stage and pseudo-nMOS inverter: C, D and E of a
-# cell, and the T0 driver
+# plain inverter, first tap stage and pseudo-nMOS inverter: the last three
+# columns of a cell, and the T0 driver
 proc tail {row plain_p plain_n tap_p tap_n load_p pull_n x xin} {
     global col
     set right [inv_col $row $plain_p $plain_n $x]
