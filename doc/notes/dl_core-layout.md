@@ -53,7 +53,7 @@ doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python mod
 
 ## Checks
 
-`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 476c428: no DRC violation in the KLayout deck or in Magic's full rules (latch-up tap distance included), an LVS match of 158 devices and 21 ports, capacitance extraction, and the planted layout fault (base mirror drains on the bit-4 DAC track) caught by LVS.
+`signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 476c428 and again on commit 18d1c02, which draws the same layout from a tidier script (identical extraction), also from a clean clone: no DRC violation in the KLayout deck or in Magic's full rules (latch-up tap distance included), an LVS match of 158 devices and 21 ports, capacitance extraction, and the planted layout fault (base mirror drains on the bit-4 DAC track) caught by LVS.
 
 ## Wiring
 
@@ -89,8 +89,11 @@ rail_p misses its aim of 1 fF. Of its 1.51 fF, 1.05 fF is to vdd, most of it the
 | ss, schematic | 119.5 / 107.8 / 106.2 | 134.2 / 102.6 / 88.6 | 438.1 / 484.1 / 491.1 |
 | ss, extracted, commit 476c428 | 145.5 / 131.1 / 129.0 | 162.6 / 123.9 / 106.7 | 353.0 / 390.4 / 396.3 |
 | ss, extracted, channel floorplan | 251.3 / 228.0 / 225.1 | 288.9 / 219.8 / 188.3 | 196.5 / 215.6 / 218.0 |
+| ff, schematic | 93.2 / 81.7 / 77.9 | 111.8 / 86.1 / 73.5 | 564.2 / 642.8 / 674.4 |
+| ff, extracted, commit 476c428 | 112.0 / 98.8 / 94.4 | 130.4 / 100.3 / 85.5 | 460.4 / 521.6 / 545.0 |
+| ff, extracted, channel floorplan | 193.8 / 171.8 / 164.9 | 230.5 / 177.1 / 150.3 | 255.7 / 288.2 / 300.1 |
 
-The extracted cell delay is now 1.21 times the schematic one at tt code 15 and at ss code 31, against 2.1 times on the channel floorplan, and the extracted ring at code 31 runs at 81 % of the schematic's at both corners. The channel floorplan's rows are from the note "Taps on the plain-inverter node", section "Final size set on the extracted core".
+The extracted cell delay is now 1.21 times the schematic one at tt code 15 and at ss code 31, against 2.1 times on the channel floorplan, and the extracted ring at code 31 runs at 81 % of the schematic's at tt, ss and ff. The schematic rows at ff and the channel floorplan's rows are from the note "Taps on the plain-inverter node", section "Final size set on the extracted core".
 
 ## What did not work
 
