@@ -1,25 +1,25 @@
 .subckt delay_cell in out tap vbn vbp vdd vss
 
 * STARVED INVERTER
-* 2.9 times the master, wide for headroom on vbp at 1.62 V, about 4.4 mV sigma Vt
-XM1 rail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 nf=2 ad=1.697 as=3.393 pd=12.28 ps=24.56
+* 3.8 times the master, wide for headroom on vbp at 1.62 V, about 3.9 mV sigma Vt
+XM1 rail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=3 ad=2.958 as=2.958 pd=21.56 ps=21.56
 * passes the starving current with little drop
-XM2 stage1 in rail_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2 stage1 in rail_p vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 * passes the starving current with little drop
-XM3 stage1 in rail_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-* 2.9 times the master, about 7.8 mV sigma Vt
-XM4 rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08
+XM3 stage1 in rail_n vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 3.8 times the master, about 4.8 mV sigma Vt
+XM4 rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 nf=3 ad=1.885 as=1.885 pd=14.16 ps=14.16
 
 * PLAIN INVERTER
 * drives the tap node, unstarved
-XM5 tap stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 tap stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * drives the pseudo-nMOS gate
-XM6 tap stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XM6 tap stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * PSEUDO-NMOS INVERTER
-* 0.74 times the master, static current while low
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.96 times the master, static current while low
+XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 * low level near 50 mV against the load
-XM8 out tap vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM8 out tap vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 .ends delay_cell

@@ -8,33 +8,33 @@ XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * BASE MIRROR AND DAC
 * base current, 20 units, so that one code moves the current by 5 % or less
-XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=34.4 l=1 nf=20 ad=4.988 as=5.487 pd=40.26 ps=44.28
-* 1 unit, about 8.6 uA
-XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XM2 vbp nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=20 ad=5.22 as=5.742 pd=41.8 ps=45.98
+* 1 unit, about 9 uA
+XM3 dac0 nref vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XM4 vbp code0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units
-XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=1 nf=2 ad=0.4988 as=0.9976 pd=4.02 ps=8.04
+XM5 dac1 nref vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
 XM6 vbp code1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units
-XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=1 nf=4 ad=0.9976 as=1.496 pd=8.04 ps=12.06
+XM7 dac2 nref vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 XM8 vbp code2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units
-XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 nf=8 ad=1.995 as=2.494 pd=16.08 ps=20.1
+XM9 dac3 nref vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
 XM10 vbp code3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * 16 units
-XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=27.52 l=1 nf=16 ad=3.99 as=4.489 pd=32.16 ps=36.18
+XM11 dac4 nref vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=16 ad=4.176 as=4.698 pd=33.44 ps=37.62
 * code switch, 16 units
 XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-* master of every vbp device, starving pMOS scaled down 2.9 times
+* master of every vbp device, starving pMOS scaled down 3.8 times
 * about 7.4 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
 XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 * copies the DAC current into the vbn diode, in triode where vdd - vbn falls to 0.4 V (1.62 V)
 XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
-* master of every vbn device, starving nMOS scaled down 2.9 times
-* about 27 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
+* master of every vbn device, starving nMOS scaled down 3.8 times
+* about 19 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74
 
 * INPUT MUX
 XM16 test_n test vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,10 +48,10 @@ XM21 line_in test ring_back vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * T0 DRIVER
 * plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap
-XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * DELAY LINE
 XCELL1 t0 t1 s1 vbn vbp vdd vss delay_cell
@@ -65,10 +65,10 @@ XCELL8 t7 t8 s8 vbn vbp vdd vss delay_cell
 
 * ADDED STAGE
 * starved inverter as in delay_cell, so t8 carries the load of every other tap
-XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 nf=2 ad=1.697 as=3.393 pd=12.28 ps=24.56
-XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.088 as=1.088 pd=8.08 ps=8.08
+XM26 added_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=3 ad=2.958 as=2.958 pd=21.56 ps=21.56
+XM27 ring_back t8 added_p vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 nf=3 ad=1.885 as=1.885 pd=14.16 ps=14.16
 
 * TAP BUFFERS
 * first stage on the plain-inverter node, so it loads the cell with about 3 fF

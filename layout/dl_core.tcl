@@ -1,38 +1,38 @@
 # SIZES
 # Total width, length and finger count of each device, as in cells/dl_core.spice
 # and cells/delay_cell.spice.
-set size(cell_starve_p)   {11.7 0.15 2}
-set size(cell_input_p)    {2.5 0.15 1}
-set size(cell_input_n)    {0.85 0.15 1}
-set size(cell_starve_n)   {3.75 0.15 1}
-set size(cell_plain_p)    {1 0.15 1}
-set size(cell_plain_n)    {0.85 0.15 1}
-set size(cell_load_p)     {3 0.15 1}
-set size(cell_pull_n)     {1.25 0.15 1}
+set size(cell_starve_p)   {15.3 0.15 3}
+set size(cell_input_p)    {3.25 0.15 1}
+set size(cell_input_n)    {1.1 0.15 1}
+set size(cell_starve_n)   {9.75 0.15 3}
+set size(cell_plain_p)    {1.3 0.15 1}
+set size(cell_plain_n)    {1.1 0.15 1}
+set size(cell_load_p)     {3.9 0.15 1}
+set size(cell_pull_n)     {1.6 0.15 1}
 
 set size(ref_res)         {1 2}
 set size(ref_diode)       {4 1 1}
-set size(base)            {34.4 1 20}
-set size(dac_mirror)      {{1.72 1 1} {3.44 1 2} {6.88 1 4} {13.76 1 8} {27.52 1 16}}
+set size(base)            {36 1 20}
+set size(dac_mirror)      {{1.8 1 1} {3.6 1 2} {7.2 1 4} {14.4 1 8} {28.8 1 16}}
 set size(dac_switch)      {{0.42 0.15 1} {0.42 0.15 1} {0.42 0.15 1} {0.6 0.15 1} {1 0.15 1}}
 set size(master_p)        {4.05 0.15 1}
 set size(copy_p)          {4.05 0.15 1}
-set size(master_n)        {1.29 0.15 1}
+set size(master_n)        {2.58 0.15 1}
 
 set size(mux_inv_p)       {1 0.15 1}
 set size(mux_inv_n)       {0.42 0.15 1}
 set size(mux_gate_p)      {2 0.15 1}
 set size(mux_gate_n)      {1 0.15 1}
 
-set size(t0_plain_p)      {1 0.15 1}
-set size(t0_plain_n)      {0.85 0.15 1}
-set size(t0_load_p)       {3 0.15 1}
-set size(t0_pull_n)       {1.25 0.15 1}
+set size(t0_plain_p)      {1.3 0.15 1}
+set size(t0_plain_n)      {1.1 0.15 1}
+set size(t0_load_p)       {3.9 0.15 1}
+set size(t0_pull_n)       {1.6 0.15 1}
 
-set size(added_starve_p)  {11.7 0.15 2}
-set size(added_input_p)   {2.5 0.15 1}
-set size(added_input_n)   {0.85 0.15 1}
-set size(added_starve_n)  {3.75 0.15 1}
+set size(added_starve_p)  {15.3 0.15 3}
+set size(added_input_p)   {3.25 0.15 1}
+set size(added_input_n)   {1.1 0.15 1}
+set size(added_starve_n)  {9.75 0.15 3}
 
 # one {p n} pair a stage, input first
 set size(tap_stages)      {{{1.09 0.15 1} {0.6 0.15 1}}

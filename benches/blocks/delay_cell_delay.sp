@@ -2,7 +2,7 @@ delay_cell delay between a driving cell and a loading cell
 
 * PARAMETERS
 .param code=10
-.param unit=1.72
+.param unit=1.8
 .param fingers={20+code}
 .param dac_w={unit*fingers}
 .param half={vdd/2}
@@ -20,7 +20,7 @@ XMDAC vbp nref 0 0 sky130_fd_pr__nfet_01v8 w={dac_w} l=1 nf={fingers}
 + pd={floor((fingers+1)/2)*2*(unit+0.29)} ps={floor((fingers+2)/2)*2*(unit+0.29)}
 XMPM vbp vbp vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 XMPC vbn vbp vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
-XMNM vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16
+XMNM vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74
 
 * STIMULUS
 vsource source 0 pwl(0 0 0.5n 0 0.55n {vdd} 3n {vdd} 3.05n 0)
