@@ -12,22 +12,21 @@ TARGET_GHZ = 4.0
 # K = f_c / f_ring over the code, with the ring frequency in MHz, at 25 C and
 # 1.8 V on each process corner of the specification, measured on the search
 # deck and the whole macro at the same codes by make calibrate CORNER=ss, tt and
-# ff (schematic, plain-node taps, base of 20 units, output chain with the
-# matched sink replica; run in three lanes of three codes a corner). The N = 1
-# lobe is one odd window, while the ring averages odd and even windows, which
-# move apart between corners; so K is read at the code and at the ring
-# frequency counted there, between the corners' curves
-# (doc/notes/trim-k-over-code.md).
+# ff with CORE=build/extracted/dl_core.spice (the drawn core, extracted; run in
+# three lanes of three codes a corner). The N = 1 lobe is one odd window, while
+# the ring averages odd and even windows, which move apart with the current and
+# between corners; so K is read at the code and at the ring frequency counted
+# there, between the corners' curves (doc/notes/trim-k-over-code.md).
 K_TABLES = {
-    "ss": ((0, 7.589, 431.11), (4, 7.783, 449.52), (8, 7.958, 462.96),
-           (12, 8.129, 471.7), (16, 8.314, 476.19), (20, 8.46, 480.77),
-           (24, 8.635, 481.92), (28, 8.806, 482.06), (31, 8.963, 481.0)),
-    "tt": ((0, 7.246, 491.86), (4, 7.297, 520.7), (8, 7.482, 531.92),
-           (12, 7.587, 545.01), (16, 7.692, 555.63), (20, 7.769, 561.85),
-           (24, 7.854, 568.27), (28, 7.931, 572.16), (31, 7.979, 574.17)),
-    "ff": ((0, 6.911, 549.5), (4, 6.927, 581.09), (8, 7.169, 588.84),
-           (12, 7.153, 611.03), (16, 7.202, 625.0), (20, 7.274, 637.65),
-           (24, 7.266, 649.18), (28, 7.303, 657.56), (31, 7.409, 657.89)),
+    "ss": ((0, 8.006, 380.14), (4, 8.274, 396.82), (8, 8.545, 408.54),
+           (12, 8.808, 417.35), (16, 9.05, 423.21), (20, 9.277, 427.28),
+           (24, 9.511, 427.35), (28, 9.714, 427.35), (31, 9.836, 427.35)),
+    "tt": ((0, 7.719, 434.78), (4, 7.911, 455.38), (8, 8.059, 471.66),
+           (12, 8.266, 480.61), (16, 8.436, 489.99), (20, 8.619, 496.0),
+           (24, 8.765, 500.0), (28, 8.956, 502.46), (31, 9.088, 503.03)),
+    "ff": ((0, 7.392, 495.01), (4, 7.479, 520.83), (8, 7.697, 532.28),
+           (12, 7.797, 549.45), (16, 7.884, 563.09), (20, 7.91, 574.66),
+           (24, 8.152, 574.71), (28, 8.282, 574.82), (31, 8.413, 575.06)),
 }
 
 
