@@ -70,13 +70,13 @@ calibrate: setup counter
 
 # RECORDED RUNS
 # RECORD is codes, windows, drift, over-n, passives, stages, crossings or mismatch; CODES="a b ..." narrows the
-# code sweep, CORE=build/extracted/dl_core.spice runs windows and drift on the extracted core, and
-# mismatch takes CODE= and SEED=
+# code sweep, CORE=build/extracted/dl_core.spice runs windows, drift and mismatch on the extracted
+# core, and mismatch takes CODE= and SEED=
 record: setup counter
 ifeq ($(RECORD),crossings)
 	$(PYTHON) -m hutch_pulse.crossings
 else ifeq ($(RECORD),mismatch)
-	$(PYTHON) -m hutch_pulse.mismatch --code $(CODE) $(if $(SEED),--seed $(SEED))
+	$(PYTHON) -m hutch_pulse.mismatch --code $(CODE) $(if $(SEED),--seed $(SEED)) $(if $(CORE),--core $(CORE))
 else
 	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES)) $(if $(CORE),--core $(CORE))
 endif

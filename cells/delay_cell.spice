@@ -12,9 +12,9 @@ XM4 rail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 nf=3 ad=1.885 as=1.
 
 * PLAIN INVERTER
 * drives the tap node, unstarved
-XM5 tap stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XM5 tap stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 * drives the pseudo-nMOS gate
-XM6 tap stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XM6 tap stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 
 * PSEUDO-NMOS INVERTER
 * 0.96 times the master, static current while low

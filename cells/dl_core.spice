@@ -30,9 +30,9 @@ XM12 vbp code4 dac4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * master of every vbp device, starving pMOS scaled down 3.8 times
 * about 7.4 mV sigma Vt, scaled by area from the kit model's 12 mV at 1.56 um
 XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
-* copies the DAC current into the vbn diode, in triode where vdd - vbn falls to 0.4 V (1.62 V)
+* copies the DAC current into the vbn diode, with vdd - vbn at least 0.57 V (ss, -40 C, 1.62 V, code 31)
 XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
-* master of every vbn device, starving nMOS scaled down 3.8 times
+* master of every vbn device, starving nMOS scaled down 3.8 times, wide so that vbn stays low
 * about 19 mV sigma Vt, scaled by area from the kit model's 44 mV at 0.5 um, common to every cell
 XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74
 
@@ -48,8 +48,8 @@ XM21 line_in test ring_back vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * T0 DRIVER
 * plain and pseudo-nMOS stages sized as in delay_cell, so T0 has the shape of every tap
-XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XM22 drive line_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XM23 drive line_in vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 XM24 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XM25 t0 drive vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
@@ -71,72 +71,72 @@ XM28 ring_back t8 added_n vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0
 XM29 added_n vbn vss vss sky130_fd_pr__nfet_01v8 w=9.75 l=0.15 nf=3 ad=1.885 as=1.885 pd=14.16 ps=14.16
 
 * TAP BUFFERS
-* first stage on the plain-inverter node, so it loads the cell with about 3 fF
-* fanout about 2.5 from the plain node
-XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* fanout about 2.5
-XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* 25 ps edges into 25 to 35 fF of unit inputs and wire
-XM34 b0 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+* first stage on the plain-inverter node, about 6 fF of gate on the cell
+* twice the width that speed needs: window 1 rests on the b0 and b1 chains, so they are sized for matching
+XM30 tap0_1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM31 tap0_1 drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* fanout about 2.5, twice the width for matching
+XM32 tap0_2 tap0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM33 tap0_2 tap0_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* into 25 to 35 fF of unit inputs and wire
+XM34 b0 tap0_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM35 b0 tap0_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM42 b1 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM38 tap1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM39 tap1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM40 tap1_2 tap1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM41 tap1_2 tap1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM42 b1 tap1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM43 b1 tap1_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM50 b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM46 tap2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM47 tap2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM48 tap2_2 tap2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM49 tap2_2 tap2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM50 b2 tap2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM51 b2 tap2_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM58 b3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM54 tap3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM55 tap3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM56 tap3_2 tap3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM57 tap3_2 tap3_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM58 b3 tap3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM59 b3 tap3_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM66 b4 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM62 tap4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM63 tap4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM64 tap4_2 tap4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM65 tap4_2 tap4_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM66 b4 tap4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM67 b4 tap4_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM74 b5 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM70 tap5_1 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM71 tap5_1 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM72 tap5_2 tap5_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM73 tap5_2 tap5_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM74 b5 tap5_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM75 b5 tap5_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM82 b6 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM78 tap6_1 s6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM79 tap6_1 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM80 tap6_2 tap6_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM81 tap6_2 tap6_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM82 b6 tap6_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM83 b6 tap6_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM90 b7 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM86 tap7_1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM87 tap7_1 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM88 tap7_2 tap7_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM89 tap7_2 tap7_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM90 b7 tap7_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM91 b7 tap7_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
-XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XM98 b8 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=2 ad=0.4205 as=0.841 pd=3.48 ps=6.96
+XM94 tap8_1 s8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+XM95 tap8_1 s8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XM96 tap8_2 tap8_1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM97 tap8_2 tap8_1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM98 b8 tap8_2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM99 b8 tap8_2 vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 
 * END DUMMIES
 * b0 gets the ta inverter of a source unit, so it carries the load of b1 (one unit more than it drives)

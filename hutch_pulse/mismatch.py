@@ -36,12 +36,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=5, help="sample seed, as signoff numbers them (1 to 8)")
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--folder", default=str(ROOT / "build" / "records" / "mismatch"))
+    parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
     args = parser.parse_args(argv)
-    cells = project_cells()
+    cells = project_cells(args.core)
+    leaves = LEAVES if args.core is None else [leaf for leaf in LEAVES if leaf != "delay_cell"]
+    groups = {name: [leaf for leaf in group if leaf in leaves] for name, group in GROUPS.items()}
     header = kit_header("tt_mm", "nom", "nom", trim.TEMP, trim.VDD, seed=args.seed)
-    cases = {"none": LEAVES, "all": [], **{name: [leaf for leaf in LEAVES if leaf not in group]
-                                          for name, group in GROUPS.items()}}
-    print(f"tt, {trim.TEMP} C, {trim.VDD} V, code {args.code}, seed {args.seed}, schematic")
+    cases = {"none": leaves, "all": [], **{name: [leaf for leaf in leaves if leaf not in group]
+                                          for name, group in groups.items()}}
+    view = "extracted core" if args.core else "schematic"
+    print(f"tt, {trim.TEMP} C, {trim.VDD} V, code {args.code}, seed {args.seed}, {view}")
     print("drawn in  fc_ghz")
     try:
         for name, quiet in cases.items():

@@ -5,8 +5,8 @@ set size(cell_starve_p)   {15.3 0.15 3}
 set size(cell_input_p)    {3.25 0.15 1}
 set size(cell_input_n)    {1.1 0.15 1}
 set size(cell_starve_n)   {9.75 0.15 3}
-set size(cell_plain_p)    {1.3 0.15 1}
-set size(cell_plain_n)    {1.1 0.15 1}
+set size(cell_plain_p)    {1.95 0.15 1}
+set size(cell_plain_n)    {1.65 0.15 1}
 set size(cell_load_p)     {3.9 0.15 1}
 set size(cell_pull_n)     {1.6 0.15 1}
 
@@ -24,8 +24,8 @@ set size(mux_inv_n)       {0.42 0.15 1}
 set size(mux_gate_p)      {2 0.15 1}
 set size(mux_gate_n)      {1 0.15 1}
 
-set size(t0_plain_p)      {1.3 0.15 1}
-set size(t0_plain_n)      {1.1 0.15 1}
+set size(t0_plain_p)      {1.95 0.15 1}
+set size(t0_plain_n)      {1.65 0.15 1}
 set size(t0_load_p)       {3.9 0.15 1}
 set size(t0_pull_n)       {1.6 0.15 1}
 
@@ -35,9 +35,9 @@ set size(added_input_n)   {1.1 0.15 1}
 set size(added_starve_n)  {9.75 0.15 3}
 
 # one {p n} pair a stage, input first
-set size(tap_stages)      {{{1.09 0.15 1} {0.6 0.15 1}}
-                           {{2.5 0.15 1} {0.9 0.15 1}}
-                           {{8 0.15 2} {2.9 0.15 2}}}
+set size(tap_stages)      {{{2.18 0.15 1} {1.2 0.15 1}}
+                           {{5 0.15 1} {1.8 0.15 1}}
+                           {{12 0.15 3} {4.35 0.15 2}}}
 # the tap inverters of a source unit (b0) and of a sink unit (b8)
 set size(end_dummy_0)     {{10 0.15 2} {4 0.15 2}}
 set size(end_dummy_8)     {{3 0.15 1} {2 0.15 1}}

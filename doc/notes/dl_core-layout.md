@@ -39,13 +39,15 @@ The long and slow nets are kept off the middle line:
 
 A device of the delay and buffer rows is tiled from single-finger generator cells (`guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0`) at the contact pitch (l + 0.29 um), so that neighbouring fingers share their contact column exactly, and its gates are joined by a poly comb with one contact. Even contact columns are sources, odd ones drains. The sizes can grow in width and fingers without hand edits: the row heights follow the tallest finger of each half, the cell pitch follows the columns, and a cell drawn with every delay-cell width 1.5 times (XM1 in three fingers, XM4 and XM7 in two) or 2 times (XM1 in four fingers, XM2, XM4, XM7 and XM8 in two) passes DRC and LVS against a delay_cell.spice scaled the same way. These two cases were run on scratch copies and are not committed.
 
-| Figure | Value |
-|---|---|
-| Size | 188.0 x 48.6 um |
-| Area (signoff figure dl_core.area_um2) | 9135 um² |
-| Delay and buffer rows | 61.6 x 22.3 um |
-| Cell pitch | 5.59 um |
-| Wiring capacitance (dl_core.wiring_fF) | 512 fF |
+| Figure | Sizes of commit 476c428 | Transmitter sizes, commit 3353f39 |
+|---|---|---|
+| Size | 188.0 x 48.6 um | 188.0 x 47.4 um |
+| Area (signoff figure dl_core.area_um2) | 9135 um² | 8900 um² |
+| Delay and buffer rows | 61.6 x 22.3 um | |
+| Cell pitch | 5.59 um | 6.03 um |
+| Wiring capacitance (sum over every extracted capacitor) | 512 fF | 527 fF |
+
+The transmitter's sizes (section "Sizes for the drawn core" below) are the ones in cells/delay_cell.spice and cells/dl_core.spice and at the top of the script.
 
 Every port is labelled on metal in the top cell: ck_line, ring_out and b0 to b8 on metal2, test and nref on metal3, code0 to code4 and iref on metal1, vdd and vss on the metal2 straps at the left edge.
 
@@ -59,19 +61,19 @@ doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python mod
 
 Capacitance of each net, summed over every extracted capacitor on it (build/extracted/dl_core.spice from `signoff extract signoff/hutch_pulse_core.toml dl_core`, final sizes):
 
-| Net | Channel floorplan, commit 8223e73 (fF) | Standard-cell rows, commit 476c428 (fF) |
-|---|---|---|
-| T0 output (t0) | 7.54 | 1.28 |
-| T0 plain node (drive) | 5.65 | 1.15 |
-| first stage (xcell4_stage1) | 4.71 | 0.95 |
-| plain node (s4, the tap) | 5.65 | 1.13 |
-| cell output (t4) | 6.06 | 1.28 |
-| starving drains (xcell4_rail_n, xcell4_rail_p) | 1.66, 3.29 | 0.71, 1.51 |
-| first tap stage output (tap4_1) | 6.11 | 1.85 |
-| second tap stage output (tap4_2) | 5.77 | 1.31 |
-| buffered tap (b4) | 2.87 | 1.16 |
-| ring's return (ring_back) | 28.83 | 5.92 |
-| mux output (line_in) | 8.21 | 1.39 |
+| Net | Channel floorplan, commit 8223e73 (fF) | Standard-cell rows, commit 476c428 (fF) | Transmitter sizes, commit 3353f39 (fF) |
+|---|---|---|---|
+| T0 output (t0) | 7.54 | 1.28 | 1.54 |
+| T0 plain node (drive) | 5.65 | 1.15 | 1.23 |
+| first stage (xcell4_stage1) | 4.71 | 0.95 | 1.10 |
+| plain node (s4, the tap) | 5.65 | 1.13 | 1.22 |
+| cell output (t4) | 6.06 | 1.28 | 1.54 |
+| starving drains (xcell4_rail_n, xcell4_rail_p) | 1.66, 3.29 | 0.71, 1.51 | 1.24, 1.91 |
+| first tap stage output (tap4_1) | 6.11 | 1.85 | 1.79 |
+| second tap stage output (tap4_2) | 5.77 | 1.31 | 1.31 |
+| buffered tap (b4) | 2.87 | 1.16 | 1.16 |
+| ring's return (ring_back) | 28.83 | 5.92 | 6.43 |
+| mux output (line_in) | 8.21 | 1.39 | 1.40 |
 
 Cells 1 and 8 match cell 4 within 0.05 fF, and tap0_1 to tap8_1 lie between 1.81 and 1.88 fF. What is left on each node is mostly the li of its own contact columns beside the source columns on the rails.
 
@@ -94,6 +96,29 @@ rail_p misses its aim of 1 fF. Of its 1.51 fF, 1.05 fF is to vdd, most of it the
 | ff, extracted, channel floorplan | 193.8 / 171.8 / 164.9 | 230.5 / 177.1 / 150.3 | 255.7 / 288.2 / 300.1 |
 
 The extracted cell delay is now 1.21 times the schematic one at tt code 15 and at ss code 31, against 2.1 times on the channel floorplan, and the extracted ring at code 31 runs at 81 % of the schematic's at tt, ss and ff. The schematic rows at ff and the channel floorplan's rows are from the note "Taps on the plain-inverter node", section "Final size set on the extracted core".
+
+With the transmitter's sizes (next section), the same records, run on the schematic of commit 3353f39 and with `--core` on its extraction:
+
+| Corner, view | D, code 0 / 15 / 31 (ps) | Window 1 (ps) | Ring (MHz) |
+|---|---|---|---|
+| tt, schematic | 98.5 / 87.2 / 84.6 | 112.9 / 84.6 / 71.6 | 535.7 / 604.0 / 621.8 |
+| tt, extracted | 117.3 / 104.0 / 101.1 | 132.0 / 98.6 / 83.1 | 441.9 / 497.0 / 510.8 |
+| ss, schematic | 112.2 / 101.0 / 99.7 | 123.9 / 93.0 / 79.9 | 469.4 / 519.8 / 526.5 |
+| ss, extracted | 134.5 / 120.8 / 119.0 | 147.6 / 110.1 / 94.0 | 384.6 / 426.7 / 432.6 |
+| ff, schematic | 87.1 / 76.5 / 73.3 | 102.0 / 77.3 / 65.4 | 607.0 / 690.4 / 720.3 |
+| ff, extracted | 103.1 / 91.0 / 87.5 | 116.6 / 88.1 / 74.2 | 503.9 / 569.9 / 592.2 |
+
+D at tt, code 15 is 87.2 ps on the schematic and 104.0 ps extracted, and at ss, code 31 99.7 and 119.0 ps (1.19 times at both). The extracted sweeps also ran codes 3, 8, 24 and 28. Above code 24 the ring hardly moves (tt 508.2 to 510.8 MHz, ss 432.7 to 432.6 MHz), because window 1 shortens with the current while window 2 lengthens. The trim reads K at the code there (note "The trim takes K over the code").
+
+## Sizes for the drawn core
+
+The standard-cell rows left the extracted cell 1.21 times slower than the schematic, so window 1 at tt reached 110.5 ps at code 15 (table above), and 4.0 GHz would have fallen near the top of the code range at ss. The delay cells were sized for that wiring with a schematic copy that carried 1.2 fF on every switching node, which gave the extracted window 1 of commit 476c428 within 0.6 ps (scratch runs, not committed):
+
+- Every device of the delay cell, the T0 driver and the added stage 1.3 times wider (XM1 15.3 um in three fingers). Window 1 at tt, code 15 went from 110.5 to 102.5 ps on the extraction, and the core's supply power at tt, code 15 (dl_core in normal mode at 100 MHz with its tap loads, 27 C, 1.8 V) from 2.96 to 3.55 mW. Halving the masters and the DAC current with the cells 1.4 times wider gave 103.1 ps at 3.11 mW on the copy with the estimated wire, but XM15 would have come down to 0.65 um and about 38 mV of sigma Vt, so it was not kept.
+- At ss, 25 C, 1.8 V and code 28, vbn then sat at 1.31 V, which left the pMOS copy XM14 0.49 V of drain headroom against a gate drive near 1.5 V. The vbn master XM15 and the cells' starving nMOS went to twice the width (2.58 and 9.75 um, the same ratio), and vbn came down to 1.10 V there (extracted, a .op of dl_core). At ss, -40 C, 1.62 V it is 1.02 to 1.05 V over codes 15 to 31.
+- The DAC unit went from 1.72 to 1.8 um (about 9 uA), which moved every corner's window about 3 % faster, so that ss and ff keep codes to spare on both sides.
+
+The starving nMOS was first drawn in four fingers of 2.45 um. The script then left the n-well of the pMOS half in pieces at every cell, 9 errors of nwell.2a in both decks and 18 of hvi.5 in Magic's, although LVS matched. Three fingers of 3.25 um pass.
 
 ## What did not work
 

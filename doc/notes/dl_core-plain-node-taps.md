@@ -193,4 +193,4 @@ The drawn core is again 2.1 times slower than the schematic, and window 1 / D fo
 
 ## What is left
 
-The aims of window 1 on the extracted core are missed at tt and ss by about a factor of two, for the size set of commit bbe708e, for the first-cut cell drawn at commit 7f52b3d and for the final size set (tables above). The transmitter therefore stays on the schematic core. For the set of commit bbe708e the schematic windows followed D within 4 % at every code, and the ring and D follow the current. A core that meets the aims needs less wiring per node than the present channel floorplan gives (note "dl_core layout", section "Wiring"), or a power budget for the core above the first cut's.
+The aims of window 1 on the extracted core were missed at tt and ss by about a factor of two, for the size set of commit bbe708e, for the first-cut cell drawn at commit 7f52b3d and for the final size set (tables above), all on the channel floorplan. The standard-cell rows took the wire on each node of a cell from 5 to 7 fF down to 1 to 2 fF, and the cells were then sized 1.3 times wider for that wiring (note "dl_core layout", sections "Cell delay, schematic against extracted" and "Sizes for the drawn core"). The transmitter now runs on the extracted core, and K was calibrated there (note "The trim takes K over the code"). The tables of this note from the section "Windows over the codes" on are those of the channel floorplan.

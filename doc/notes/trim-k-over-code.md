@@ -41,3 +41,21 @@ K at one code is no longer the same at every corner. The ring averages the odd w
 So K spreads by about 10 % between ss and ff at one code, which a table from tt alone would turn into a trim error of that size. The search therefore reads K at the code and at the ring frequency that it counted there, linear between the three corners' curves at that code and held beyond the slowest and the fastest (hutch_pulse.search.k_at). 4.0 GHz then lies near code 8 at tt, code 18 at ss and between codes 3 and 4 at ff, where f_c steps by 1.0, 0.7 and 1.5 % a code.
 
 Above code 16 at ss the ring hardly moves (476 to 482 MHz, one count), because the odd and even windows cancel there, and the prediction rests on K over the code. Random mismatch that moves window 1 without the ring is not seen by any calibration (design review, R27).
+
+## K on the extracted core
+
+Once the transmitter ran on the drawn core, K was calibrated again on its extraction: `make calibrate CORNER=C CORE=build/extracted/dl_core.spice` at ss, tt and ff (commit 3353f39, 25 C, 1.8 V, codes in three lanes of three), and these tables are the ones in hutch_pulse.search.K_TABLES:
+
+| Code | ss ring | ss f_c | ss K | tt ring | tt f_c | tt K | ff ring | ff f_c | ff K |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 380 MHz | 3.04 GHz | 8.01 | 435 | 3.36 | 7.72 | 495 | 3.66 | 7.39 |
+| 4 | 397 | 3.28 | 8.27 | 455 | 3.60 | 7.91 | 521 | 3.90 | 7.48 |
+| 8 | 409 | 3.49 | 8.55 | 472 | 3.80 | 8.06 | 532 | 4.10 | 7.70 |
+| 12 | 417 | 3.68 | 8.81 | 481 | 3.97 | 8.27 | 549 | 4.28 | 7.80 |
+| 16 | 423 | 3.83 | 9.05 | 490 | 4.13 | 8.44 | 563 | 4.44 | 7.88 |
+| 20 | 427 | 3.96 | 9.28 | 496 | 4.27 | 8.62 | 575 | 4.55 | 7.91 |
+| 24 | 427 | 4.06 | 9.51 | 500 | 4.38 | 8.77 | 575 | 4.69 | 8.15 |
+| 28 | 427 | 4.15 | 9.71 | 502 | 4.50 | 8.96 | 575 | 4.76 | 8.28 |
+| 31 | 427 | 4.20 | 9.84 | 503 | 4.57 | 9.09 | 575 | 4.84 | 8.41 |
+
+4.0 GHz lies near code 13 at tt, code 21 at ss and code 6 at ff, where f_c steps by 1.0, 0.6 and 1.3 % a code. The ring is flat from code 20 up at ss and ff and nearly so at tt, so the count tells those codes apart only through K over the code, as on the schematic above code 16 at ss.
