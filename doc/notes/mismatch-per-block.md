@@ -24,3 +24,26 @@ The core carries the whole shift. Inside dl_core we split the devices further on
 | masters with the cells | 4.017 GHz |
 
 The effects do not add. The b0 and b1 buffers move window 1 by their threshold offsets, and the masters' offsets change vbn and vbp, which set how slowly the pseudo-nMOS taps ramp through those thresholds, so together they give 0.72 of the shift. This is the cause that the design review named: small first stages of the b0 and b1 buffers detecting a slow ramp, and short starving masters common to every cell. The fix is in the redesigned core (doc/notes/dl_core-window-tracking.md): fast tap edges, first stages sized for matching and masters of the cells' length and finger.
+
+## On the drawn core
+
+With the transmitter on the extracted core, the trim bench's eight samples at tt first gave 3.846 to 4.283 GHz (`signoff sim signoff/hutch_pulse.toml trim --corner tt`, commit 3353f39), and sample 1 missed trim_accuracy_mismatch. The counts of every sample lay within one count of the nominal run, so the mismatch moved window 1 and not the ring. The per-block record on that extraction (`make record RECORD=mismatch CODE=13 SEED=S CORE=build/extracted/dl_core.spice`, the pulse check at code 13, extracted core) gave:
+
+| Mismatch drawn in | Seed 1 | Seed 3 | Seed 5 |
+|---|---|---|---|
+| no block | 4.021 GHz | 4.021 GHz | 4.021 GHz |
+| every block | 4.283 | 4.102 | 3.846 |
+| dl_core | 4.209 | 4.151 | 3.839 |
+| pulse-generator units | 4.092 | 4.022 | 4.012 |
+| clk_buf and demux | 4.021 | 4.021 | 4.022 |
+| pg_cascode, band_filter and balun | 4.002 | 3.972 | 4.046 |
+
+The core again carries most of the shift. The extracted core is flat, so we split it on scratch copies of the extraction in which a group of devices was made four times wider, which halves its sigma and keeps every draw (the nominal f_c moves with the sizes, so the shifts are compared in percent):
+
+| Four times wider | Nominal f_c at code 13 | Core drawn, seed 1 | Core drawn, seed 5 |
+|---|---|---|---|
+| nothing | 4.021 GHz | +4.7 % | -4.5 % |
+| the b0 and b1 buffer chains | 3.400 GHz | +1.3 % | -2.4 % |
+| the T0 driver and cell 1 | 4.955 GHz | +2.8 % | -3.8 % |
+
+The b0 and b1 buffers still carry about half of it. Every tap buffer was therefore made twice as wide in its first and second stages and 1.5 times in its third, and the plain inverters 1.5 times, so that the plain node keeps its edge (commit b63c6ac). On a scratch copy with these widths the nominal f_c at code 13 fell by 0.9 %, and the whole macro's shift went from +6.5 to +3.4 % at seed 1 and from -4.3 to -2.7 % at seed 5. Three times and twice the widths gave +3.2 and -1.9 % for a 3 % lower f_c, so the smaller step was kept. The redrawn core draws its mismatch in another instance order, so its samples are new draws. On its extraction the per-block record gave 3.828, 3.988 and 3.863 GHz with every block drawn (seeds 1, 3 and 5, against 3.975 GHz with none), of which the core alone gave 3.872, 4.056 and 3.847 GHz. Making the T0 driver and cell 1 four times wider on that extraction changed the core's shift by less than 0.2 %, so what is left comes from the masters, the other taps or the interplay the first cut showed.

@@ -44,18 +44,18 @@ Above code 16 at ss the ring hardly moves (476 to 482 MHz, one count), because t
 
 ## K on the extracted core
 
-Once the transmitter ran on the drawn core, K was calibrated again on its extraction: `make calibrate CORNER=C CORE=build/extracted/dl_core.spice` at ss, tt and ff (commit 3353f39, 25 C, 1.8 V, codes in three lanes of three), and these tables are the ones in hutch_pulse.search.K_TABLES:
+Once the transmitter ran on the drawn core, K was calibrated again on its extraction: `make calibrate CORNER=C CORE=build/extracted/dl_core.spice` at ss, tt and ff (commit b63c6ac, 25 C, 1.8 V, codes in three lanes of three), and these tables are the ones in hutch_pulse.search.K_TABLES:
 
 | Code | ss ring | ss f_c | ss K | tt ring | tt f_c | tt K | ff ring | ff f_c | ff K |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 380 MHz | 3.04 GHz | 8.01 | 435 | 3.36 | 7.72 | 495 | 3.66 | 7.39 |
-| 4 | 397 | 3.28 | 8.27 | 455 | 3.60 | 7.91 | 521 | 3.90 | 7.48 |
-| 8 | 409 | 3.49 | 8.55 | 472 | 3.80 | 8.06 | 532 | 4.10 | 7.70 |
-| 12 | 417 | 3.68 | 8.81 | 481 | 3.97 | 8.27 | 549 | 4.28 | 7.80 |
-| 16 | 423 | 3.83 | 9.05 | 490 | 4.13 | 8.44 | 563 | 4.44 | 7.88 |
-| 20 | 427 | 3.96 | 9.28 | 496 | 4.27 | 8.62 | 575 | 4.55 | 7.91 |
-| 24 | 427 | 4.06 | 9.51 | 500 | 4.38 | 8.77 | 575 | 4.69 | 8.15 |
-| 28 | 427 | 4.15 | 9.71 | 502 | 4.50 | 8.96 | 575 | 4.76 | 8.28 |
-| 31 | 427 | 4.20 | 9.84 | 503 | 4.57 | 9.09 | 575 | 4.84 | 8.41 |
+| 0 | 370 MHz | 2.99 GHz | 8.07 | 422 | 3.30 | 7.81 | 476 | 3.62 | 7.61 |
+| 4 | 388 | 3.23 | 8.33 | 440 | 3.55 | 8.06 | 500 | 3.86 | 7.73 |
+| 8 | 398 | 3.44 | 8.64 | 457 | 3.75 | 8.20 | 521 | 4.07 | 7.82 |
+| 12 | 407 | 3.62 | 8.90 | 467 | 3.93 | 8.41 | 530 | 4.27 | 8.04 |
+| 16 | 413 | 3.77 | 9.15 | 476 | 4.10 | 8.61 | 542 | 4.44 | 8.19 |
+| 20 | 416 | 3.91 | 9.40 | 481 | 4.24 | 8.83 | 550 | 4.54 | 8.26 |
+| 24 | 417 | 4.01 | 9.60 | 485 | 4.35 | 8.97 | 556 | 4.69 | 8.44 |
+| 28 | 418 | 4.09 | 9.78 | 488 | 4.47 | 9.17 | 560 | 4.78 | 8.54 |
+| 31 | 418 | 4.14 | 9.91 | 488 | 4.54 | 9.30 | 562 | 4.89 | 8.71 |
 
-4.0 GHz lies near code 13 at tt, code 21 at ss and code 6 at ff, where f_c steps by 1.0, 0.6 and 1.3 % a code. The ring is flat from code 20 up at ss and ff and nearly so at tt, so the count tells those codes apart only through K over the code, as on the schematic above code 16 at ss.
+4.0 GHz lies near code 14 at tt, code 24 at ss and code 7 at ff, where f_c steps by about 1.1, 0.6 and 1.3 % a code. The ring hardly moves from code 20 up at every corner (ss 416 to 418 MHz, one count), so the count tells those codes apart only through K over the code, as on the schematic above code 16 at ss. A calibration of the size set before the tap buffers were widened (commit 3353f39) put 4.0 GHz near codes 13, 21 and 6.
