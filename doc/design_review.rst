@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R27
      - Window 1 (the N = 1 lobe) now rests on the b0 and b1 tap buffers, the T0 driver's pull-up and cell 1's starving nMOS, none of which the test-mode ring averages. On the reviewer's deck (tt_mm, 24 seeds, plan sizes) the skew of the b0 and b1 buffer chains alone had a sigma of about 6 ps, 5.8 % of a 104 ps window, and f_c after an ideal trim a sigma of 2.2 to 3.9 %.
      - serious
-     - Masters 2.6 times the first cut's area (XM15 from 0.5 to 1.29 um) and starving devices 1.5 times wider. The buffer first stages keep the first cut's 1.09 / 0.6 um: a first stage of 2.4 / 1.0 um lengthened both windows by about 11 ps on a development copy and was not kept. The eight fixed-seed samples now give 3.884 to 4.111 GHz, within 3.76 to 4.24; eight samples do not bound the tail that the reviewer's 24 seeds showed, so the buffer skew stays a risk.
+     - Masters 2.6 times the first cut's area (XM15 from 0.5 to 1.29 um) and starving devices 1.5 times wider. The buffer first stages keep the first cut's 1.09 / 0.6 um: a first stage of 2.4 / 1.0 um lengthened both windows by about 11 ps on a development copy and was not kept. The eight fixed-seed samples now give 3.884 to 4.111 GHz, within 3.76 to 4.24; eight samples do not bound the tail that the reviewer's 24 seeds showed, so the buffer skew stays a risk. On the drawn core the eight samples drew again, in the extracted netlist's instance order, and gave 3.846 to 4.283 GHz (sample 1 outside); the b0 and b1 buffer chains carried about half of the core's share (doc/notes/mismatch-per-block.md, section "On the drawn core"). Every tap buffer's first and second stages were then made twice as wide, its third 1.5 times, and the plain inverters 1.5 times, and the samples gave 3.861 to 4.134 GHz (extracted core, ``signoff sim signoff/hutch_pulse.toml trim --corner tt`` on commit a8c0a14, with K calibrated on that core).
      - trim_accuracy_mismatch (eight fixed-seed samples at tt); figures in the README and signoff/pending.
    * - R28
      - The ring averages the odd windows, which speed up with the current, and the even ones, which slow down with it, so a K measured at tt mispredicts f_c at ss and ff: by the plan's own table the search would pick code 13 at ss where 10.9 is right, and land 5.6 to 9.7 % high.
@@ -205,5 +205,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R34
      - vbp could fall near the DAC's saturation voltage at the top codes at ss and 1.62 V. With the first widening of the base it fell to 0.10 V at ss, -40 C, 1.62 V, code 31.
      - moderate
-     - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there and 0.20 V at code 18 (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for, so the DAC loses some current at ss, -40 C, 1.62 V; the held code at ss is 17, and centre_frequency there is met (3.87 GHz).
+     - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there and 0.20 V at code 18 (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for, so the DAC loses some current at ss, -40 C, 1.62 V; the held code at ss is 17, and centre_frequency there is met (3.87 GHz). On the drawn core, with the cells sized for its wiring (unit of 9 uA), vbp is 0.17 V at ss, -40 C, 1.62 V and code 24 (extracted, a .op of dl_core), still below 0.3 V. The vbn master was made twice as wide there, because vbn had left the pMOS copy XM14 only 0.49 V of drain headroom at ss, 25 C, 1.8 V and code 28; it now has 0.57 V or more at ss, -40 C, 1.62 V. The held code at ss is now 24, and centre_frequency there is met (3.74 GHz, extracted core, the CI run named in the README).
      - centre_frequency at ss at the held code.

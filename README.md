@@ -16,28 +16,29 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Share the search on a predicted f_c between the trim and the core bench" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter figures are schematic, because the drawn core is not yet put into the transmitter (see below). The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
+Figures from the CI run on a clean clone of commit "Take core_in_transmitter off the pending list" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
-| Code picked by the search | 9 | 17 | 3 | 17 | |
+| Code picked by the search | 14 | 24 | 7 | 24 | |
 | PAM symbols decoded wrong, N = 1 and N = 8 | 0 | 0 | 0 | 0 | 0 |
-| Centre frequency, N = 1 high | 4.04 GHz | 3.87 GHz | 4.01 GHz | 3.58 GHz | 3.4 to 4.6 GHz |
-| Centre frequency, N = 8 (not a row) | 5.07 GHz | 3.72 GHz | 5.82 GHz | 3.72 GHz | |
-| Amplitude, high, N = 1 / N = 8 | 146.2 / 240.3 mV | 139.5 / 201.8 mV | 123.6 / 203.9 mV | 100.2 / 155.0 mV | at least 80 mV (stretch 120) |
-| Ratio of high to low, N = 1 / N = 8 | 1.91 / 1.95 | 1.87 / 1.94 | 1.76 / 1.87 | 2.21 / 2.04 | 1.4 to 2.4 |
-| -10 dB bandwidth ratio, N = 8 over N = 1 | 0.251 | 0.194 | 0.286 | 0.187 | at most 0.4 |
-| Supply power, N = 8, alternating data | 14.48 mW | 10.96 mW | 19.79 mW | 12.26 mW | at most 16 mW (tt only) |
-| f_c at the picked code, 25 C, 1.8 V | 4.032 GHz | 3.984 GHz | 3.981 GHz | | 3.76 to 4.24 GHz |
-| f_c step to the neighbouring codes | 1.33 % | 0.70 % | 2.07 % | | at most 3 % |
-| f_c at the picked code, 8 mismatch samples at tt | 3.884 to 4.111 GHz | | | | 3.76 to 4.24 GHz |
-| Ring start, codes 0 and 31 | 3.72 / 1.56 ns | 2.34 / 4.80 ns | 1.29 / 1.17 ns | | at most 100 ns |
+| Centre frequency, N = 1 high | 4.04 GHz | 3.74 GHz | 4.05 GHz | 3.52 GHz | 3.4 to 4.6 GHz |
+| Centre frequency, N = 8 (not a row) | 4.52 GHz | 3.25 GHz | 5.27 GHz | 3.23 GHz | |
+| Amplitude, high, N = 1 / N = 8 | 146.1 / 238.0 mV | 140.2 / 201.4 mV | 123.2 / 204.2 mV | 105.2 / 160.8 mV | at least 80 mV (stretch 120) |
+| Ratio of high to low, N = 1 / N = 8 | 1.90 / 1.94 | 1.87 / 1.93 | 1.76 / 1.85 | 2.12 / 1.99 | 1.4 to 2.4 |
+| -10 dB bandwidth ratio, N = 8 over N = 1 | 0.226 | 0.174 | 0.255 | 0.171 | at most 0.4 |
+| Supply power, N = 8, alternating data | 15.63 mW | 11.74 mW | 21.13 mW | 13.13 mW | at most 16 mW (tt only) |
+| f_c at the picked code, 25 C, 1.8 V | 4.030 GHz | 4.006 GHz | 4.040 GHz | | 3.76 to 4.24 GHz |
+| f_c step to the neighbouring codes | 1.36 % | 0.57 % | 1.04 % | | at most 3 % |
+| f_c at the picked code, 8 mismatch samples at tt | 3.861 to 4.134 GHz | | | | 3.76 to 4.24 GHz |
+| Ring start, codes 0 and 31 | 4.16 / 1.65 ns | 2.74 / 5.58 ns | 3.40 / 1.34 ns | | at most 100 ns |
 | Phase margin of the two follower loops | 74.1 / 73.3 deg | 73.5 / 72.6 deg | 80.0 / 79.3 deg | | at least 45 deg |
 | Lobe reference start-up after the supply ramp | 144 ns | 340 ns | 122 ns | | at most 1000 ns |
+| Drawn core alone: ring step at the code nearest the target (core bench, extracted) | 0.50 % (code 13) | 0.09 % (code 23) | 1.00 % (code 5) | | at most 3 % |
 
-Every locked row that is built is met at every corner on the schematic. Two changes did it. Each tap is now taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current and drifts by a few percent at a held code (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). At ff, 85 C, 1.62 V with low res and cap, a crossing and not a row, the whole macro gives 83.4 mV at N = 1 and 146.9 mV at N = 8 (doc/notes/crossings.md).
+Every locked row that is built is met at every corner with the drawn core in the transmitter. Each tap is taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff, made on the extracted core (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). The crossings (doc/notes/crossings.md) were run on the schematic core before it was drawn and have not been rerun on the extracted core.
 
-The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS (158 devices) and capacitance extraction, 188.0 by 62.5 um, with the planted layout fault caught by LVS, and that configuration ended SIGNOFF PASS. Its one row, trim_step, is met only at the end of the code range: the extracted cell delay is 2.1 times the schematic one (195.3 against 92.7 ps at tt code 15, 25 C, 1.8 V), so the extracted ring (226 to 300 MHz) never reaches the 530 to 590 MHz at which the trim finds 4.0 GHz, and the core bench picks code 31 at every corner (steps 0.03 to 0.13 %). The transmitter therefore stays on the schematic core, listed in signoff/pending as core_in_transmitter with the ten size sets and three floorplans tried. The transmitter configuration ended SIGNOFF OPEN with exit 0: the model, the counter's flow and their rows are not built yet. Nothing of the transmitter is signed off.
+The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS and capacitance extraction, 188.0 by 47.5 um, with the planted layout fault caught by LVS, and that configuration ended SIGNOFF PASS. The delay line and its tap buffers are drawn as standard-cell rows with shared wells and tap strips, which leaves 1 to 2 fF of wire on each node of a cell where the first floorplan had 5 to 7 fF, and the cells were sized for that wiring (doc/notes/dl_core-layout.md). The transmitter configuration ended SIGNOFF OPEN with exit 0: the model, the counter's flow and their rows are not built yet. Nothing of the transmitter is signed off.
 
 ![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
 
@@ -68,7 +69,7 @@ Both first install the Python packages (requirements.txt) and build the counter 
 | `make record RECORD=codes\|windows\|drift\|over-n\|passives\|stages CORNER= [CORE=]` | the recorded runs of the design review |
 | `make record RECORD=crossings`, `RECORD=mismatch CODE= SEED=` | each block's shortest bench at the crossings; f_c with mismatch drawn in one block at a time |
 | `make layout` | draws dl_core from layout/dl_core.tcl into build/layout/dl_core.gds (Magic) |
-| `make core-signoff` | the layout, then `signoff run signoff/hutch_pulse_core.toml` (DRC, LVS, extraction, the core bench) |
+| `make core-signoff` | the layout, then `signoff run signoff/hutch_pulse_core.toml` (DRC, LVS, extraction, the core bench); signoff/hutch_pulse.toml takes dl_core from the same layout, extracted, in every transmitter bench |
 | `make model`, `make datasheet` | not built yet; they stop with a message |
 
 CPU time, one thread per ngspice run, on this machine's 8 cores:
@@ -80,8 +81,10 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same after the savings, with the loop, start-up and core configuration added, commit "Record the CI run's figures over the corners, the drawn core and the CPU time" | 16.9 min | 82.8 min |
 | the same on the plain-node taps, commit "Add the final sizes to the layout note's delay table" | 12.3 min | 64.7 min |
 | the same, commit "Share the search on a predicted f_c between the trim and the core bench", with the same figures | 12.5 min | 66.6 min |
+| the same with the drawn core in the transmitter, commit "Take core_in_transmitter off the pending list" | 21.8 min | 119.5 min |
+| one search step of that run (tt, code 16, nominal), as CI ran it | | 48.3 s |
 
-The CPU time is 37 to 38 % of the earlier run on this machine, within the 40 % aimed at; the smaller three-stage tap buffers made each search step cheaper. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time. At that rate the present CI would take about 213 CPU-minutes, about 27 minutes of wall time on 8 cores and about 107 minutes on 2 cores, which leaves little room under the 120 minutes that CI may take. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and the whole CI went from 66.6 to 119.5 CPU-minutes on this machine. That is 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 382 CPU-minutes, 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 

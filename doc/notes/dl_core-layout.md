@@ -39,13 +39,13 @@ The long and slow nets are kept off the middle line:
 
 A device of the delay and buffer rows is tiled from single-finger generator cells (`guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0`) at the contact pitch (l + 0.29 um), so that neighbouring fingers share their contact column exactly, and its gates are joined by a poly comb with one contact. Even contact columns are sources, odd ones drains. The sizes can grow in width and fingers without hand edits: the row heights follow the tallest finger of each half, the cell pitch follows the columns, and a cell drawn with every delay-cell width 1.5 times (XM1 in three fingers, XM4 and XM7 in two) or 2 times (XM1 in four fingers, XM2, XM4, XM7 and XM8 in two) passes DRC and LVS against a delay_cell.spice scaled the same way. These two cases were run on scratch copies and are not committed.
 
-| Figure | Sizes of commit 476c428 | Transmitter sizes, commit 3353f39 |
+| Figure | Sizes of commit 476c428 | Transmitter sizes, commit b63c6ac |
 |---|---|---|
-| Size | 188.0 x 48.6 um | 188.0 x 47.4 um |
-| Area (signoff figure dl_core.area_um2) | 9135 um² | 8900 um² |
+| Size | 188.0 x 48.6 um | 188.0 x 47.5 um |
+| Area (signoff figure dl_core.area_um2) | 9135 um² | 8933 um² |
 | Delay and buffer rows | 61.6 x 22.3 um | |
 | Cell pitch | 5.59 um | 6.03 um |
-| Wiring capacitance (sum over every extracted capacitor) | 512 fF | 527 fF |
+| Wiring capacitance (sum over every extracted capacitor) | 512 fF | 540 fF |
 
 The transmitter's sizes (section "Sizes for the drawn core" below) are the ones in cells/delay_cell.spice and cells/dl_core.spice and at the top of the script.
 
@@ -57,23 +57,25 @@ doc/dl_core_layout.png is build/layout/dl_core.gds drawn by KLayout's Python mod
 
 `signoff run signoff/hutch_pulse_core.toml --only drc,lvs,pex,faults` passed on the layout of commit 476c428 and again on commit 18d1c02, which draws the same layout from a tidier script (identical extraction), also from a clean clone: no DRC violation in the KLayout deck or in Magic's full rules (latch-up tap distance included), an LVS match of 158 devices and 21 ports, capacitance extraction, and the planted layout fault (base mirror drains on the bit-4 DAC track) caught by LVS.
 
+With the transmitter's sizes, the whole of signoff/hutch_pulse_core.toml ended SIGNOFF PASS in the CI run on a clean clone named in the README (commit "Take core_in_transmitter off the pending list"): DRC, LVS, extraction, the core bench at tt, ss and ff, and the layout fault. In the same run the transmitter configuration simulated this extraction in every bench, and the ring gate fault, whose patch now changes the layout script as well as the schematic, was caught by ring_start.
+
 ## Wiring
 
 Capacitance of each net, summed over every extracted capacitor on it (build/extracted/dl_core.spice from `signoff extract signoff/hutch_pulse_core.toml dl_core`, final sizes):
 
-| Net | Channel floorplan, commit 8223e73 (fF) | Standard-cell rows, commit 476c428 (fF) | Transmitter sizes, commit 3353f39 (fF) |
+| Net | Channel floorplan, commit 8223e73 (fF) | Standard-cell rows, commit 476c428 (fF) | Transmitter sizes, commit b63c6ac (fF) |
 |---|---|---|---|
 | T0 output (t0) | 7.54 | 1.28 | 1.54 |
-| T0 plain node (drive) | 5.65 | 1.15 | 1.23 |
-| first stage (xcell4_stage1) | 4.71 | 0.95 | 1.10 |
-| plain node (s4, the tap) | 5.65 | 1.13 | 1.22 |
+| T0 plain node (drive) | 5.65 | 1.15 | 1.43 |
+| first stage (xcell4_stage1) | 4.71 | 0.95 | 1.13 |
+| plain node (s4, the tap) | 5.65 | 1.13 | 1.42 |
 | cell output (t4) | 6.06 | 1.28 | 1.54 |
-| starving drains (xcell4_rail_n, xcell4_rail_p) | 1.66, 3.29 | 0.71, 1.51 | 1.24, 1.91 |
-| first tap stage output (tap4_1) | 6.11 | 1.85 | 1.79 |
-| second tap stage output (tap4_2) | 5.77 | 1.31 | 1.31 |
-| buffered tap (b4) | 2.87 | 1.16 | 1.16 |
+| starving drains (xcell4_rail_n, xcell4_rail_p) | 1.66, 3.29 | 0.71, 1.51 | 1.24, 1.90 |
+| first tap stage output (tap4_1) | 6.11 | 1.85 | 1.85 |
+| second tap stage output (tap4_2) | 5.77 | 1.31 | 2.00 |
+| buffered tap (b4) | 2.87 | 1.16 | 1.83 |
 | ring's return (ring_back) | 28.83 | 5.92 | 6.43 |
-| mux output (line_in) | 8.21 | 1.39 | 1.40 |
+| mux output (line_in) | 8.21 | 1.39 | 1.43 |
 
 Cells 1 and 8 match cell 4 within 0.05 fF, and tap0_1 to tap8_1 lie between 1.81 and 1.88 fF. What is left on each node is mostly the li of its own contact columns beside the source columns on the rails.
 

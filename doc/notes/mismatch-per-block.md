@@ -27,7 +27,7 @@ The effects do not add. The b0 and b1 buffers move window 1 by their threshold o
 
 ## On the drawn core
 
-With the transmitter on the extracted core, the trim bench's eight samples at tt first gave 3.846 to 4.283 GHz (`signoff sim signoff/hutch_pulse.toml trim --corner tt`, commit 3353f39), and sample 1 missed trim_accuracy_mismatch. The counts of every sample lay within one count of the nominal run, so the mismatch moved window 1 and not the ring. The per-block record on that extraction (`make record RECORD=mismatch CODE=13 SEED=S CORE=build/extracted/dl_core.spice`, the pulse check at code 13, extracted core) gave:
+With the transmitter on the extracted core, the trim bench's eight samples at tt first gave 3.846 to 4.283 GHz (`signoff sim signoff/hutch_pulse.toml trim --corner tt`, commit e067508), and sample 1 missed trim_accuracy_mismatch. The counts of every sample lay within one count of the nominal run, so the mismatch moved window 1 and not the ring. The per-block record on that extraction (`make record RECORD=mismatch CODE=13 SEED=S CORE=build/extracted/dl_core.spice`, whose CORE= option came with commit b63c6ac, the pulse check at code 13, extracted core) gave:
 
 | Mismatch drawn in | Seed 1 | Seed 3 | Seed 5 |
 |---|---|---|---|
