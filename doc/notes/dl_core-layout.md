@@ -99,18 +99,18 @@ rail_p misses its aim of 1 fF. Of its 1.51 fF, 1.05 fF is to vdd, most of it the
 
 The extracted cell delay is now 1.21 times the schematic one at tt code 15 and at ss code 31, against 2.1 times on the channel floorplan, and the extracted ring at code 31 runs at 81 % of the schematic's at tt, ss and ff. The schematic rows at ff and the channel floorplan's rows are from the note "Taps on the plain-inverter node", section "Final size set on the extracted core".
 
-With the transmitter's sizes (next section), the same records, run on the schematic of commit 3353f39 and with `--core` on its extraction:
+With the transmitter's sizes (next section), the same records, run on the schematic of commit b63c6ac and with `--core` on its extraction:
 
 | Corner, view | D, code 0 / 15 / 31 (ps) | Window 1 (ps) | Ring (MHz) |
 |---|---|---|---|
-| tt, schematic | 98.5 / 87.2 / 84.6 | 112.9 / 84.6 / 71.6 | 535.7 / 604.0 / 621.8 |
-| tt, extracted | 117.3 / 104.0 / 101.1 | 132.0 / 98.6 / 83.1 | 441.9 / 497.0 / 510.8 |
-| ss, schematic | 112.2 / 101.0 / 99.7 | 123.9 / 93.0 / 79.9 | 469.4 / 519.8 / 526.5 |
-| ss, extracted | 134.5 / 120.8 / 119.0 | 147.6 / 110.1 / 94.0 | 384.6 / 426.7 / 432.6 |
-| ff, schematic | 87.1 / 76.5 / 73.3 | 102.0 / 77.3 / 65.4 | 607.0 / 690.4 / 720.3 |
-| ff, extracted | 103.1 / 91.0 / 87.5 | 116.6 / 88.1 / 74.2 | 503.9 / 569.9 / 592.2 |
+| tt, schematic | 103.9 / 92.0 / 89.3 | 115.8 / 86.6 / 73.3 | 508.6 / 573.3 / 590.0 |
+| tt, extracted | 121.4 / 107.4 / 104.3 | 134.8 / 100.5 / 84.8 | 427.6 / 482.0 / 495.9 |
+| ss, schematic | 117.6 / 105.9 / 104.6 | 127.7 / 96.1 / 82.7 | 448.3 / 496.2 / 502.3 |
+| ss, extracted | 138.4 / 124.0 / 122.1 | 150.9 / 112.7 / 96.5 | 374.4 / 416.1 / 422.2 |
+| ff, schematic | 92.5 / 81.0 / 77.6 | 103.2 / 77.4 / 65.1 | 572.9 / 652.7 / 681.1 |
+| ff, extracted | 107.2 / 94.3 / 90.5 | 118.4 / 88.8 / 74.5 | 485.4 / 550.9 / 573.3 |
 
-D at tt, code 15 is 87.2 ps on the schematic and 104.0 ps extracted, and at ss, code 31 99.7 and 119.0 ps (1.19 times at both). The extracted sweeps also ran codes 3, 8, 24 and 28. Above code 24 the ring hardly moves (tt 508.2 to 510.8 MHz, ss 432.7 to 432.6 MHz), because window 1 shortens with the current while window 2 lengthens. The trim reads K at the code there (note "The trim takes K over the code").
+D at tt, code 15 is 92.0 ps on the schematic and 107.4 ps extracted, and at ss, code 31 104.6 and 122.1 ps (1.17 times at both). On the size set before the tap buffers were widened (commit 3353f39) the extracted D was 104.0 ps at tt, code 15 and 119.0 ps at ss, code 31, and its sweeps also ran codes 3, 8, 24 and 28. Above code 24 the ring hardly moves there (tt 508.2 to 510.8 MHz, ss 432.7 to 432.6 MHz), because window 1 shortens with the current while window 2 lengthens. The trim reads K at the code there (note "The trim takes K over the code").
 
 ## Sizes for the drawn core
 
@@ -119,6 +119,7 @@ The standard-cell rows left the extracted cell 1.21 times slower than the schema
 - Every device of the delay cell, the T0 driver and the added stage 1.3 times wider (XM1 15.3 um in three fingers). Window 1 at tt, code 15 went from 110.5 to 102.5 ps on the extraction, and the core's supply power at tt, code 15 (dl_core in normal mode at 100 MHz with its tap loads, 27 C, 1.8 V) from 2.96 to 3.55 mW. Halving the masters and the DAC current with the cells 1.4 times wider gave 103.1 ps at 3.11 mW on the copy with the estimated wire, but XM15 would have come down to 0.65 um and about 38 mV of sigma Vt, so it was not kept.
 - At ss, 25 C, 1.8 V and code 28, vbn then sat at 1.31 V, which left the pMOS copy XM14 0.49 V of drain headroom against a gate drive near 1.5 V. The vbn master XM15 and the cells' starving nMOS went to twice the width (2.58 and 9.75 um, the same ratio), and vbn came down to 1.10 V there (extracted, a .op of dl_core). At ss, -40 C, 1.62 V it is 1.02 to 1.05 V over codes 15 to 31.
 - The DAC unit went from 1.72 to 1.8 um (about 9 uA), which moved every corner's window about 3 % faster, so that ss and ff keep codes to spare on both sides.
+- Every tap buffer's first and second stages became twice as wide and its third 1.5 times, with the plain inverters 1.5 times, for the matching of window 1 (note "Which block moves mismatch sample 5", section "On the drawn core"). Window 1 at tt, code 15 went from 98.6 to 100.5 ps, and the core's power at tt, code 13 from 3.56 to 3.64 mW.
 
 The starving nMOS was first drawn in four fingers of 2.45 um. The script then left the n-well of the pMOS half in pieces at every cell, 9 errors of nwell.2a in both decks and 18 of hvi.5 in Magic's, although LVS matched. Three fingers of 3.25 um pass.
 
