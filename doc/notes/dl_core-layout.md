@@ -116,7 +116,7 @@ D at tt, code 15 is 92.0 ps on the schematic and 107.4 ps extracted, and at ss, 
 
 The standard-cell rows left the extracted cell 1.21 times slower than the schematic, so window 1 at tt reached 110.5 ps at code 15 (table above), and 4.0 GHz would have fallen near the top of the code range at ss. The delay cells were sized for that wiring with a schematic copy that carried 1.2 fF on every switching node, which gave the extracted window 1 of commit 476c428 within 0.6 ps (scratch runs, not committed):
 
-- Every device of the delay cell, the T0 driver and the added stage 1.3 times wider (XM1 15.3 um in three fingers). Window 1 at tt, code 15 went from 110.5 to 102.5 ps on the extraction, and the core's supply power at tt, code 15 (dl_core in normal mode at 100 MHz with its tap loads, 27 C, 1.8 V) from 2.96 to 3.55 mW. Halving the masters and the DAC current with the cells 1.4 times wider gave 103.1 ps at 3.11 mW on the copy with the estimated wire, but XM15 would have come down to 0.65 um and about 38 mV of sigma Vt, so it was not kept.
+- Every device of the delay cell, the T0 driver and the added stage 1.3 times wider (XM1 15.3 um in three fingers). Window 1 at tt, code 15 went from 110.5 to 102.5 ps on the extraction. The core's supply power at tt, code 15 (dl_core in normal mode at 100 MHz with its tap loads, 27 C, 1.8 V) was 2.96 mW for the earlier sizes on the schematic and 3.55 mW for these sizes extracted. Halving the masters and the DAC current with the cells 1.4 times wider gave 103.1 ps at 3.11 mW on the copy with the estimated wire, but XM15 would have come down to 0.65 um and about 38 mV of sigma Vt, so it was not kept.
 - At ss, 25 C, 1.8 V and code 28, vbn then sat at 1.31 V, which left the pMOS copy XM14 0.49 V of drain headroom against a gate drive near 1.5 V. The vbn master XM15 and the cells' starving nMOS went to twice the width (2.58 and 9.75 um, the same ratio), and vbn came down to 1.10 V there (extracted, a .op of dl_core). At ss, -40 C, 1.62 V it is 1.02 to 1.05 V over codes 15 to 31.
 - The DAC unit went from 1.72 to 1.8 um (about 9 uA), which moved every corner's window about 3 % faster, so that ss and ff keep codes to spare on both sides.
 - Every tap buffer's first and second stages became twice as wide and its third 1.5 times, with the plain inverters 1.5 times, for the matching of window 1 (note "Which block moves mismatch sample 5", section "On the drawn core"). Window 1 at tt, code 15 went from 98.6 to 100.5 ps, and the core's power at tt, code 13 from 3.56 to 3.64 mW.
