@@ -4,6 +4,7 @@ N ?= 1
 COUNTER := build/counter/hp_counter_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/dl_core.gds
+EXTRACTED := build/extracted/dl_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup counter layout layout-plot test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
@@ -40,6 +41,9 @@ $(LAYOUT): layout/dl_core.tcl
 
 layout: $(LAYOUT)
 
+$(EXTRACTED): $(LAYOUT) cells/dl_core.spice cells/delay_cell.spice
+	signoff extract signoff/hutch_pulse_core.toml dl_core
+
 # doc/dl_core_layout.png, drawn by KLayout's Python module ($$PYTHON_EXE)
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/dl_core_layout.png
@@ -57,11 +61,12 @@ signoff: setup counter layout
 test: unit signoff
 
 # BENCHES OUTSIDE SIGNOFF
-tx: setup counter
-	$(PYTHON) -m hutch_pulse.tx --corner $(CORNER) --n $(N) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+# tx and trim run on the extracted core, as the transmitter configuration does
+tx: setup counter $(EXTRACTED)
+	$(PYTHON) -m hutch_pulse.tx --corner $(CORNER) --n $(N) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) --core $(EXTRACTED)
 
-trim: setup counter
-	$(PYTHON) -m hutch_pulse.trim --corner $(CORNER)
+trim: setup counter $(EXTRACTED)
+	$(PYTHON) -m hutch_pulse.trim --corner $(CORNER) --core $(EXTRACTED)
 
 # K over the code at one process corner (CORNER=ss, tt or ff); CORE=build/extracted/dl_core.spice
 # calibrates on the extracted core

@@ -51,6 +51,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="tt, ss, ff, sf or fs (outside signoff)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "trim"))
+    parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
     args = parser.parse_args(argv)
     try:
         if "SIGNOFF_HEADER" in os.environ:
@@ -60,8 +61,9 @@ def main(argv=None):
             if args.corner is None:
                 raise SimulationError("give --corner outside signoff")
             corner(args.corner)
-            setup = Setup.standalone(args.corner, TEMP, VDD, Path(args.folder) / args.corner)
-            print(f"corner {args.corner}, {TEMP} C, {VDD} V, schematic")
+            setup = Setup.standalone(args.corner, TEMP, VDD, Path(args.folder) / args.corner, args.core)
+            view = "dl_core extracted" if args.core else "schematic"
+            print(f"corner {args.corner}, {TEMP} C, {VDD} V, {view}")
             bench(setup)
     except (SimulationError, measure.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -117,6 +117,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--n", type=int, help="monocycles, 1 to 8")
     parser.add_argument("--folder", default=str(ROOT / "build" / "tx"))
+    parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
     args = parser.parse_args(argv)
     try:
         if "SIGNOFF_HEADER" in os.environ:
@@ -132,8 +133,9 @@ def main(argv=None):
             temp = settings["temp"] if args.temp is None else args.temp
             vdd = settings["vdd"] if args.vdd is None else args.vdd
             folder = Path(args.folder) / f"{args.corner}_{temp:g}C_{vdd:g}V_n{args.n}"
-            setup = Setup.standalone(args.corner, temp, vdd, folder)
-            print(f"corner {args.corner}, {temp:g} C, {vdd:g} V, N = {args.n}, schematic")
+            setup = Setup.standalone(args.corner, temp, vdd, folder, args.core)
+            view = "dl_core extracted" if args.core else "schematic"
+            print(f"corner {args.corner}, {temp:g} C, {vdd:g} V, N = {args.n}, {view}")
             bench(setup, temp, vdd, (args.n,), show_spectrum=True)
     except (SimulationError, measure.MeasurementError) as error:
         print(f"tx: {error}", file=sys.stderr)

@@ -57,7 +57,7 @@ make tx CORNER=ss TEMP=85 VDD=1.62 N=8
 make test
 ```
 
-Both first install the Python packages (requirements.txt) and build the counter from source. `make tx` runs the trim search at 25 C and 1.8 V on the given process corner, holds the code, and prints the amplitudes, the centre frequency and the PSD of the whole transmitter at the given corner, supply and temperature. `make test` is the test command: pytest on the measurement code, then `signoff run` on every configuration in signoff/. CI (.ci/run) installs the system packages and calls it. `make trim CORNER=ff` runs the search and checks the pulse at the picked code and its two neighbours. An unknown corner, an N outside 1 to 8, a ring that never starts or a count that never arrives stops these targets with a message and a non-zero exit.
+Both first install the Python packages (requirements.txt) and build the counter from source, and `make tx` and `make trim` also draw dl_core and extract it (`signoff extract`), since they run on the extracted core as the transmitter configuration does. `make tx` runs the trim search at 25 C and 1.8 V on the given process corner, holds the code, and prints the amplitudes, the centre frequency and the PSD of the whole transmitter at the given corner, supply and temperature. `make test` is the test command: pytest on the measurement code, then `signoff run` on every configuration in signoff/. CI (.ci/run) installs the system packages and calls it. `make trim CORNER=ff` runs the search and checks the pulse at the picked code and its two neighbours. An unknown corner, an N outside 1 to 8, a ring that never starts or a count that never arrives stops these targets with a message and a non-zero exit.
 
 | Target | What it does |
 |---|---|
