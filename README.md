@@ -82,9 +82,9 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same on the plain-node taps, commit "Add the final sizes to the layout note's delay table" | 12.3 min | 64.7 min |
 | the same, commit "Share the search on a predicted f_c between the trim and the core bench", with the same figures | 12.5 min | 66.6 min |
 | the same with the drawn core in the transmitter, commit "Take core_in_transmitter off the pending list" | 21.8 min | 119.5 min |
-| one search step of that run (tt, code 16, nominal), as CI ran it | | 48.3 s |
+| one search step of that run (tt, code 16, nominal): the deck with the schematic core and with the extracted core, started together beside other jobs | | 39.2 s and 74.0 s |
 
-The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and the whole CI went from 66.6 to 119.5 CPU-minutes on this machine. That is 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 382 CPU-minutes, 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 382 CPU-minutes, 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
