@@ -46,3 +46,14 @@ The delay line changed after the runs above (doc/notes/dl_core-plain-node-taps.m
 | band_filter and balun, N = 1 / N = 8 high | 145.6 / 269.5 mV | 76.0 / 143.5 mV | 92.8 / 180.1 mV | 117.3 / 208.9 mV |
 
 The output-chain bench keeps its fixed tt lobe, so its 76.0 mV at ff, 85 C, 1.62 V is not the macro's figure. The whole macro there, with the ff code held from 25 C and 1.8 V (`python3 -m hutch_pulse.tx --corner ff --temp 85 --vdd 1.62 --n 1`, and `--n 8`, schematic, code 3), gives 83.4 mV at N = 1 (ratio 1.92, f_c 3.90 GHz) and 146.9 mV at N = 8 (ratio 2.05), with no symbol error, so the crossing still meets 80 mV. The demux margins come from pulse_burst, whose taps are ideal sources; in the whole macro the select leads b0 by 129 ps or more (design review, R33).
+
+## On the drawn core
+
+With dl_core extracted in the transmitter (commit "Run make tx and make trim on the extracted core"), the block benches were not rerun, since none of them holds the drawn core. The whole macro was run at two crossings with `python3 -m hutch_pulse.tx --core build/extracted/dl_core.spice` (the code found at 25 C and 1.8 V on the same process, held):
+
+| Crossing | Code | N = 1: f_c, amplitude, ratio | N = 8: amplitude, ratio | Symbol errors |
+|---|---|---|---|---|
+| ff, 85 C, 1.62 V, low res and cap | 7 | 3.89 GHz, 82.7 mV, 1.92 | 144.4 mV, 2.02 | 0 |
+| ss, -40 C, 1.98 V, high res and cap | 24 | 4.11 GHz, 186.0 mV, 1.77 | not run | 0 |
+
+The ff crossing still meets 80 mV at N = 1, by 2.7 mV, as it did on the schematic core (83.4 mV). The crossings of ss with low res and cap and of ff with high res and cap were not rerun on the whole macro.
