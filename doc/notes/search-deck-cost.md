@@ -58,3 +58,7 @@ A clean-clone CI run of the same commit took 561 CPU-minutes on another machine 
 - The counter window went from 48 to 24 clk cycles (about 60 counts at the 4 GHz code, so one count is 1.7 %), the gate opens one cycle after the reset synchronizer instead of two, the drain went from 5 to 4 cycles (2.4 periods of the slowest div_out, 60 MHz), and reset releases at 2 ns. A step is 322 ns of transient instead of 600 ns.
 
 The old deck and the new one, started together on this machine (code 15, tt, 25 C, 1.8 V, first-cut core): 136.3 s and 41.3 s of CPU, counts 121 and 60, so the new step costs 0.30 of the old. The whole-macro records keep their 5 ps step, because 10 ps moved f_c by 0.8 % (3.998 to 3.967 GHz, tt, code 14), and take vntol 1e-4 and abstol 1e-10, which moved f_c by 0.04 %. The ring bench takes 20 ps (start 2.146 ns against 2.126 ns at 5 ps, 75 s of CPU against 153 s at tt). The trim bench's pulse check now sends one high burst after the warm-up instead of two: f_c at code 14 (tt, 25 C, 1.8 V) is 3.9894 GHz against 3.9888 GHz, for 24.3 s of CPU against 39.2 s, run side by side. In a mismatch sample the trim bench checks the picked code alone, since that run judges trim.fc_trimmed_ghz only.
+
+## On the extracted core
+
+With dl_core taken from its extraction, one search step (tt, code 16, 25 C, 1.8 V, nominal) cost 74.0 s of CPU against 39.2 s for the same deck with the schematic core, both started together on this machine beside other jobs, with signoff's .spiceinit (ngbehavior hsa). The number of time steps is the same (33,586 load calls against 33,588 in the CI runs), so the cost is per step: the extraction holds 271 devices and 745 capacitors where the schematic has 158 devices, because every finger is extracted as a device of its own and each of the 51 unit devices of the bias row is one. The whole CI went from 66.6 to 119.5 CPU-minutes (README, CPU time), 69 % of the run before the savings, so the aim of 40 % is missed with the drawn core in the transmitter. Fewer and wider fingers would lengthen the nodes that the standard-cell rows shortened, and the unit devices are the DAC's matching, so neither was changed.
