@@ -16,7 +16,7 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Take core_in_transmitter off the pending list" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
+Figures from the CI run on a clean clone of commit "Take core_in_transmitter off the pending list", repeated with the same figures on commit "Record the search step's cost on the extracted core" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
@@ -82,9 +82,10 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same on the plain-node taps, commit "Add the final sizes to the layout note's delay table" | 12.3 min | 64.7 min |
 | the same, commit "Share the search on a predicted f_c between the trim and the core bench", with the same figures | 12.5 min | 66.6 min |
 | the same with the drawn core in the transmitter, commit "Take core_in_transmitter off the pending list" | 21.8 min | 119.5 min |
+| the same, commit "Record the search step's cost on the extracted core", with the same figures | 20.6 min | 115.3 min |
 | one search step of that run (tt, code 16, nominal): the deck with the schematic core and with the extracted core, started together beside other jobs | | 39.2 s and 74.0 s |
 
-The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 382 CPU-minutes, 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
