@@ -62,3 +62,5 @@ The old deck and the new one, started together on this machine (code 15, tt, 25 
 ## On the extracted core
 
 With dl_core taken from its extraction, one search step (tt, code 16, 25 C, 1.8 V, nominal) cost 74.0 s of CPU against 39.2 s for the same deck with the schematic core, both started together on this machine beside other jobs, with signoff's .spiceinit (ngbehavior hsa). The number of time steps is the same (33,586 load calls against 33,588 in the CI runs), so the cost is per step: the extraction holds 271 devices and 745 capacitors where the schematic has 158 devices, because every finger is extracted as a device of its own and each of the 51 unit devices of the bias row is one. The whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes in two runs (README, CPU time), 66 to 69 % of the run before the savings, so the aim of 40 % is missed with the drawn core in the transmitter. Fewer and wider fingers would lengthen the nodes that the standard-cell rows shortened, and the unit devices are the DAC's matching, so neither was changed.
+
+One lead was measured and not yet taken: `.option bypass=1` on the same search step (extracted core, tt, code 16) gave the same counter bits and the same 33,588 load calls for 60.9 s of CPU against 75.2 s without it, the two started together. It would need K calibrated again on the changed deck and a check of the whole-macro decks before it is used.
