@@ -63,4 +63,4 @@ The old deck and the new one, started together on this machine (code 15, tt, 25 
 
 With dl_core taken from its extraction, one search step (tt, code 16, 25 C, 1.8 V, nominal) cost 74.0 s of CPU against 39.2 s for the same deck with the schematic core, both started together on this machine beside other jobs, with signoff's .spiceinit (ngbehavior hsa). The number of time steps is the same (33,586 load calls against 33,588 in the CI runs), so the cost is per step: the extraction holds 271 devices and 745 capacitors where the schematic has 158 devices, because every finger is extracted as a device of its own and each of the 51 unit devices of the bias row is one. The whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes in two runs (README, CPU time), 66 to 69 % of the run before the savings, so the aim of 40 % is missed with the drawn core in the transmitter. Fewer and wider fingers would lengthen the nodes that the standard-cell rows shortened, and the unit devices are the DAC's matching, so neither was changed.
 
-`.option bypass=1` in the search deck, which skips the evaluation of a device whose terminals have not moved (most of them in the DC bias row), was tried and not kept. On single steps it looked worth it: 60.9 s of CPU against 75.2 s at tt, code 16, and in a second pair 65.8 s against 82.8 s at tt and 57.8 s against 78.6 s at ss, each pair started together, with the same counts and the same 33,588 load calls; the ring frequency that the calibration reads moved by 0.02 % or less at tt, ss and ff. In a whole clean-clone CI run with it (branch commit "Bypass unmoved devices in the search deck", every figure the same) CI took 21.6 min and 116.7 CPU-minutes, no less than the runs without it (115.3 and 119.5), and the search steps took 58 to 70 s of wall time each, as before. Under the full load of CI the saving did not appear, so the option was left out. In the whole-macro deck it is wrong outright: it moved f_c at tt, code 14 from 4.030 to 4.289 GHz, because the output chain works on small signals that the bypass leaves stale.
+`.option bypass=1` in the search deck, which skips the evaluation of a device whose terminals have not moved (most of them in the DC bias row), was tried and not kept. On single steps it looked worth it: 60.9 s of CPU against 75.2 s at tt, code 16, and in a second pair 65.8 s against 82.8 s at tt and 57.8 s against 78.6 s at ss, each pair started together, with the same counts and the same 33,588 load calls; the ring frequency that the calibration reads moved by 0.02 % or less at tt, ss and ff. In a whole clean-clone CI run of this project with the option added (a trial commit that was not kept; every figure the same) CI took 21.6 min and 116.7 CPU-minutes, no less than the runs without it (115.3 and 119.5), and the search steps took 58 to 70 s of wall time each, as before. Under the full load of CI the saving did not appear, so the option was left out. In the whole-macro deck it is wrong outright: it moved f_c at tt, code 14 from 4.030 to 4.289 GHz, because the output chain works on small signals that the bypass leaves stale.
