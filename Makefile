@@ -7,7 +7,7 @@ LAYOUT := build/layout/dl_core.gds
 EXTRACTED := build/extracted/dl_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup counter layout layout-plot test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
+.PHONY: all setup counter flow layout layout-plot test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
 
 all: counter
 
@@ -28,6 +28,10 @@ $(COUNTER): rtl/hp_counter.sv rtl/hp_counter_cosim.v
 	test -f $(COUNTER) || { echo "vlnggen built no $(COUNTER)"; tail -20 build/counter/vlnggen.log; exit 1; }
 
 counter: $(COUNTER)
+
+# COUNTER THROUGH THE OPENROAD FLOW
+flow:
+	bash flow/run.sh
 
 # CORE LAYOUT
 # Magic exits 0 even when the script stops on an error, so the GDS is removed
