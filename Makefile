@@ -98,8 +98,15 @@ plots: setup counter
 core-signoff: setup layout
 	signoff run signoff/hutch_pulse_core.toml
 
+# MODEL
+# the model at one corner on the extracted core, with its long PAM records; writes
+# build/model/CORNER_TEMPC_VDDV/ (model.json, model.npz, model_psd.png)
+model: setup $(EXTRACTED)
+	$(PYTHON) -m hutch_pulse.model --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
+	  $(if $(CODE),--code $(CODE)) --core $(EXTRACTED)
+
 # NOT BUILT YET
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
