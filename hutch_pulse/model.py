@@ -459,15 +459,30 @@ def centre_frequency(time, value):
 
 # EDGE JITTER
 # ngspice devices are silent in transient, so the timing error of an edge is
-# estimated from .noise of one cell: the starved stage, held at its switching
-# point, integrates its noise current over the cell delay, and the charge
-# error over the starving current gives the time error (an estimate).
+# an estimate from .noise of one cell. While the starved stage slews, one path
+# (starving device and switch) charges its output node. Its noise current,
+# taken with the node held at vdd / 2, is integrated over the cell delay, and
+# the charge error over the path current gives the time error.
 
-def noise_deck(header, code, vdd, output):
+PROBE_OHMS = 10              # noiseless sense resistor on the starved stage's output
+
+
+def probe_cell():
+    """delay_cell with its starved stage's output node brought out as the port stage1."""
+    text = (ROOT / "cells" / "delay_cell.spice").read_text()
+    header = ".subckt delay_cell in out tap vbn vbp vdd vss"
+    if header not in text or "stage1" not in text:
+        raise ModelError("cells/delay_cell.spice no longer has the ports or the node stage1 of the noise bench")
+    text = text.replace(header, ".subckt delay_cell_probe in out tap vbn vbp vdd vss stage1")
+    return text.replace(".ends delay_cell", ".ends delay_cell_probe")
+
+
+def noise_deck(header, code, vdd, level, output):
+    """One cell with its input at a rail and its starved stage held at vdd / 2 through a noiseless resistor."""
     units = BASE_UNITS + code
-    return f"""* delay_cell noise at its switching point, code {code}
+    return f"""* delay_cell path noise at mid-swing, code {code}, input at {level * vdd:g} V
 {header}
-.include {ROOT / 'cells' / 'delay_cell.spice'}
+{probe_cell()}
 
 * BIAS
 * reference, DAC total in unit fingers and masters as in dl_core
@@ -475,62 +490,61 @@ vsup vdd 0 {vdd:g}
 iref vdd nref 20u
 XMREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDAC vbp nref 0 0 sky130_fd_pr__nfet_01v8 w={1.8 * units:g} l=1 nf={units}
-+ ad={units * 0.261:g} as={units * 0.261:g} pd={units * 2.09 * 2:g} ps={units * 2.09 * 2:g}
-vmaster vdd vdd_master 0
-XMPM vbp vbp vdd_master vdd_master sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
++ ad={units * 0.261:g} as={units * 0.261:g} pd={units * 4.18:g} ps={units * 4.18:g}
+XMPM vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 XMPC vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68
 XMNM vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74
 
 * DUT
-vin in 0 dc {vdd / 2:g} ac 1
-xcell in out tap vbn vbp vdd 0 delay_cell
-xnext out next next_tap vbn vbp vdd 0 delay_cell
-iprobe 0 xcell.stage1 dc 0 ac 0
+vin in 0 dc {level * vdd:g} ac 1
+xcell in out tap vbn vbp vdd 0 stage1 delay_cell_probe
+xnext out next next_tap vbn vbp vdd 0 next_stage1 delay_cell_probe
+rsense stage1 hold {PROBE_OHMS} noisy=0
+vhold hold 0 {vdd / 2:g}
 
 * .noise needs the sparse solver, not KLU
 .option sparse
 .control
-dc vin 0 {vdd:g} 1m
-meas dc trip when v(xcell.stage1)={vdd / 2:g}
-alter vin dc=$&trip
 op
-let master = i(vmaster)
-echo "master_current = $&master"
-noise v(xcell.stage1) vin lin 20 200e6 2e9
+let path = i(vhold)
+echo "path_current = $&path"
+noise v(stage1) vin lin 20 200e6 2e9
 setplot noise1
 let density = onoise_spectrum
 set wr_singlescale
 set wr_vecnames
-wrdata {output}_noise.txt density
-setplot const
-alter vin acmag=0
-alter iprobe acmag=1
-ac lin 20 200e6 2e9
-let zmag = abs(v(xcell.stage1))
-wrdata {output}_z.txt zmag
+wrdata {output} density
 .endc
 .end
 """
 
 
-def edge_jitter(setup, code, temp, vdd, delay):
-    """Estimated rms timing error that one cell adds to an edge, s."""
+def path_noise(setup, code, temp, vdd, level):
+    """White noise current (A^2/Hz) and current (A) of the path that charges the starved node."""
     folder = setup.folder / "model"
-    name = "noise"
-    log = run(noise_deck(setup.header_at(temp, vdd), code, vdd, name), folder, name)
-    density = read_table(folder / f"{name}_noise.txt")
-    impedance = read_table(folder / f"{name}_z.txt")
+    name = f"noise_in{level}"
+    header = setup.header_at(temp, vdd)
+    log = run(noise_deck(header, code, vdd, level, f"{name}.txt"), folder, name)
+    table = read_table(folder / f"{name}.txt")
     try:
-        master = float(log.split("master_current = ")[1].split()[0])
-        volts = density["density"]
-        ohms = impedance["zmag"]
+        current = abs(float(log.split("path_current = ")[1].split()[0]))
+        volts = table["density"]
     except (IndexError, ValueError, KeyError):
-        raise ModelError("the noise run printed no master current, density or impedance") from None
-    if volts.size != ohms.size or np.any(ohms <= 0):
-        raise ModelError("the noise run's density and impedance do not match")
-    noise_current = float(np.median((volts / ohms) ** 2))         # A^2/Hz, white part
-    starving = 3.78 * abs(master)                                 # cell starving pMOS is 3.78 times the master
-    return jitter_from_noise(noise_current, delay, starving), noise_current, starving
+        raise ModelError("the noise run printed no path current or noise density") from None
+    if current <= 0 or not np.all(np.isfinite(volts)) or np.any(volts <= 0):
+        raise ModelError("the noise run gave no current or no noise")
+    return float(np.median(volts / PROBE_OHMS) ** 2), current
+
+
+def edge_jitter(setup, code, temp, vdd, delay):
+    """Estimated rms timing error that one cell adds to an edge (s), and the two paths' noise and current.
+
+    Cells alternate between rising and falling edges, so the rms of the
+    pull-down (input high) and pull-up (input low) paths stands for a cell.
+    """
+    paths = {level: path_noise(setup, code, temp, vdd, level) for level in (1, 0)}
+    sigmas = [jitter_from_noise(density, delay, current) for density, current in paths.values()]
+    return float(np.sqrt(np.mean(np.square(sigmas)))), paths
 
 
 def jitter_from_noise(density, delay, current):
@@ -665,7 +679,7 @@ def bench(setup, temp, vdd, code=JUDGED_CODE):
         print(f"d_code{fitted:02d}_ps = {np.mean(windows) * 1e12:.2f}")
     windows = windows_at(model.fit, code)
     print(f"window1_code{code:02d}_ps = {windows[0] * 1e12:.2f}")
-    sigma, _, _ = edge_jitter(setup, code, temp, vdd, float(np.mean(windows)))
+    sigma, _ = edge_jitter(setup, code, temp, vdd, float(np.mean(windows)))
     print(f"* edge jitter of one cell, an estimate from .noise: {sigma * 1e15:.1f} fs rms")
     modelled = model.fc(code)
     measured, _ = transistor_fc(setup, code, temp, vdd)
@@ -726,7 +740,7 @@ def explore(setup, corner_name, temp, vdd, view, code, symbols, seed, folder):
     pick, centres = nearest_code(model)
     code = pick if code is None else code
     windows = windows_at(model.fit, code)
-    sigma, density, current = edge_jitter(setup, code, temp, vdd, float(np.mean(windows)))
+    sigma, paths = edge_jitter(setup, code, temp, vdd, float(np.mean(windows)))
     results = long_records(model, code, sigma, symbols, seed)
     label = f"model ({view}), {corner_name}, {temp:g} C, {vdd:g} V, code {code}, {symbols} symbols, seed {seed}"
 
@@ -760,7 +774,9 @@ def explore(setup, corner_name, temp, vdd, view, code, symbols, seed, folder):
         "d_ps": [float(np.mean(windows_at(model.fit, c))) * 1e12 for c in range(32)],
         "d_measured_ps": {str(c): float(np.mean(np.diff(model.edges[c][0]))) * 1e12 for c in FIT_CODES},
         "fc_n1_ghz": [f / 1e9 for f in centres], "fc_n8_ghz": [f / 1e9 for f in centres_n8],
-        "jitter_fs": sigma * 1e15, "noise_current_a2_hz": density, "starving_current_a": current,
+        "jitter_fs": sigma * 1e15,
+        "path_noise": {("pull_down" if level else "pull_up"): {"noise_current_a2_hz": density, "current_a": current}
+                       for level, (density, current) in paths.items()},
         "symbols": symbols, "seed": seed,
         "records": {str(n): {k: v for k, v in r.items() if k not in ("frequency", "density")}
                     for n, r in results.items()},
@@ -781,6 +797,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
     parser.add_argument("--core", help="extracted dl_core netlist in place of the schematic")
+    parser.add_argument("--bench", action="store_true", help="the agreement bench alone, as signoff runs it")
     args = parser.parse_args(argv)
     try:
         if "SIGNOFF_HEADER" in os.environ:
@@ -797,6 +814,10 @@ def main(argv=None):
             folder = Path(args.folder) / f"{args.corner}_{temp:g}C_{vdd:g}V"
             setup = Setup.standalone(args.corner, temp, vdd, folder / "runs", args.core)
             view = "dl_core extracted" if args.core else "schematic"
+            if args.bench:
+                print(f"model bench, {args.corner}, {temp:g} C, {vdd:g} V, {view}")
+                bench(setup, temp, vdd)
+                return 0
             explore(setup, args.corner, temp, vdd, view, args.code, args.symbols, args.seed, folder)
     except (SimulationError, ModelError, measure.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
