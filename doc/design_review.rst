@@ -207,3 +207,33 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there and 0.20 V at code 18 (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for, so the DAC loses some current at ss, -40 C, 1.62 V; the held code at ss is 17, and centre_frequency there is met (3.87 GHz). On the drawn core, with the cells sized for its wiring (unit of 9 uA), vbp is 0.17 V at ss, -40 C, 1.62 V and code 24 (extracted, a .op of dl_core), still below 0.3 V. The vbn master was made twice as wide there, because vbn had left the pMOS copy XM14 only 0.49 V of drain headroom at ss, 25 C, 1.8 V and code 28; it now has 0.57 V or more at ss, -40 C, 1.62 V. The held code at ss is now 24, and centre_frequency there is met (3.74 GHz, extracted core, the CI run named in the README).
      - centre_frequency at ss at the held code.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, and each is caught by a locked row or check. The table gives the row and what the patched copy printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 16 34
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Patched copy
+   * - counter_window_off_by_one
+     - the counter's gate stays open for 25 clk cycles, not 24 (rtl/hp_counter.sv)
+     - counter_bench
+     - ``bash benches/counter.sh`` on a patched copy (Icarus) printed failures = 41, against 0 unpatched
+   * - ring_gate_wrong_polarity
+     - the ring gate of dl_core closes on the wrong test polarity, in the schematic and the layout script
+     - ring_start
+     - ``signoff sim signoff/hutch_pulse.toml ring --corner tt`` printed 121.3 ns, the lower bound, because div_out stays still after test rises (doc/notes/ring-start-no-ring.md)
+   * - base_mirror_drain_on_dac4
+     - the drains of the base mirror units land on the bit-4 DAC track in the layout script (signoff/hutch_pulse_core.toml)
+     - lvs of dl_core
+     - caught at every run of the core configuration (make core-signoff), whose last run ended SIGNOFF PASS with the fault caught
+   * - dac_weight_slip
+     - the bit-3 leg of the starving DAC is drawn and netlisted with 16 unit fingers instead of 8, so every code with bit 3 set carries 8 units too many
+     - model_agreement
+     - ``signoff sim signoff/hutch_pulse.toml model --corner tt`` with the layout redrawn and extracted: the model's window 1 at code 15 moved from 97.6 to 96.3 ps and its f_c from 4.012 to 4.035 GHz, while the transistors' f_c moved from 4.070 to 4.297 GHz, so fc_error_pct = 6.09 (at most 5). The model's window law keeps the designed weights (doc/notes/model.md).
