@@ -70,7 +70,9 @@ Both first install the Python packages (requirements.txt) and build the counter 
 | `make record RECORD=crossings`, `RECORD=mismatch CODE= SEED=` | each block's shortest bench at the crossings; f_c with mismatch drawn in one block at a time |
 | `make layout` | draws dl_core from layout/dl_core.tcl into build/layout/dl_core.gds (Magic) |
 | `make core-signoff` | the layout, then `signoff run signoff/hutch_pulse_core.toml` (DRC, LVS, extraction, the core bench); signoff/hutch_pulse.toml takes dl_core from the same layout, extracted, in every transmitter bench |
-| `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make model CORNER= [TEMP= VDD= CODE=]` | the model at one corner on the extracted core: its benches, f_c and D over the code, the edge jitter estimate and 10,000-symbol PAM records with their PSD, written to build/model/ (doc/notes/model.md) |
+| `make flow` | the counter through the stock OpenROAD flow for sky130hd, slow and fast corners (doc/notes/counter-flow.md) |
+| `make datasheet` | not built yet; it stops with a message |
 
 CPU time, one thread per ngspice run, on this machine's 8 cores:
 
@@ -91,6 +93,7 @@ The drawn core costs CPU time. Its extracted netlist holds 271 devices, because 
 
 - signoff, the project's sign-off command (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE, d_cosim and its vlnggen script; Verilator 5; Icarus Verilog 13 (counter bench and reset test).
+- OpenROAD-flow-scripts in $FLOW_HOME with the sky130hd platform, OpenROAD and Yosys with read_slang (the counter's flow).
 - The sky130A PDK under PDK_ROOT (models from libs.tech/combined, standard cells from sky130_fd_sc_hd).
 - Python 3.11 with numpy, matplotlib and pytest (requirements.txt). The specification also names scipy, which the measurement code does not need.
 - GNU make and a C++ compiler for Verilator.
