@@ -105,9 +105,21 @@ model: setup $(EXTRACTED)
 	$(PYTHON) -m hutch_pulse.model --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
 	  $(if $(CODE),--code $(CODE)) --core $(EXTRACTED)
 
-# NOT BUILT YET
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# DATASHEET
+# doc/datasheet.md and doc/datasheet_*.png are generated here and committed. They take the
+# last signoff run of the transmitter (SIGNOFF=DIR for another build/signoff folder; without
+# one, a missing run is made first), make model at tt, ss and ff, and two transmissions at tt.
+MODEL_RUNS := build/model/tt_27C_1.8V/model.json build/model/ss_-40C_1.62V/model.json build/model/ff_85C_1.98V/model.json
+SIGNOFF_REPORT := build/signoff/hutch_pulse/report.json
+
+build/model/%/model.json: $(EXTRACTED) hutch_pulse/model.py | setup
+	$(PYTHON) -m hutch_pulse.model --corner $(firstword $(subst _, ,$*)) --core $(EXTRACTED)
+
+$(SIGNOFF_REPORT): | setup counter layout
+	signoff run signoff/hutch_pulse.toml
+
+datasheet: setup $(EXTRACTED) $(MODEL_RUNS) $(if $(SIGNOFF),,$(SIGNOFF_REPORT))
+	$(PYTHON) -m hutch_pulse.datasheet $(if $(SIGNOFF),--signoff $(SIGNOFF))
 
 clean:
 	rm -rf build

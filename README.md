@@ -72,7 +72,7 @@ Both first install the Python packages (requirements.txt) and build the counter 
 | `make core-signoff` | the layout, then `signoff run signoff/hutch_pulse_core.toml` (DRC, LVS, extraction, the core bench); signoff/hutch_pulse.toml takes dl_core from the same layout, extracted, in every transmitter bench |
 | `make model CORNER= [TEMP= VDD= CODE=]` | the model at one corner on the extracted core: its benches, f_c and D over the code, the edge jitter estimate and 10,000-symbol PAM records with their PSD, written to build/model/ (doc/notes/model.md) |
 | `make flow` | the counter through the stock OpenROAD flow for sky130hd, slow and fast corners (doc/notes/counter-flow.md) |
-| `make datasheet` | not built yet; it stops with a message |
+| `make datasheet [SIGNOFF=DIR]` | doc/datasheet.md and its plots, from the last `signoff run` of the transmitter, `make model` at tt, ss and ff and two transmissions at tt (hutch_pulse/datasheet.py) |
 
 CPU time, one thread per ngspice run, on this machine's 8 cores:
 
