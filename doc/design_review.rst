@@ -236,4 +236,4 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
    * - dac_weight_slip
      - the bit-3 leg of the starving DAC is drawn and netlisted with 16 unit fingers instead of 8, so every code with bit 3 set carries 8 units too many
      - model_agreement
-     - ``signoff sim signoff/hutch_pulse.toml model --corner tt`` with the layout redrawn and extracted: the model's window 1 at code 15 moved from 97.6 to 96.3 ps and its f_c from 4.012 to 4.035 GHz, while the transistors' f_c moved from 4.070 to 4.297 GHz, so fc_error_pct = 6.09 (at most 5). The model's window law keeps the designed weights (doc/notes/model.md).
+     - ``signoff sim signoff/hutch_pulse.toml model --corner tt`` with the layout redrawn and extracted: the model's window 1 at code 15 moved from 97.6 to 96.3 ps and its f_c from 4.010 to 4.033 GHz, while the transistors' f_c moved from 4.070 to 4.297 GHz, so fc_error_pct = 6.15 (at most 5). The model's window law keeps the designed weights (doc/notes/model.md).

@@ -384,7 +384,7 @@ def read_lobes(table, vdd, launch, window):
         if lobe.size < 8 or np.max(np.abs(lobe)) < 1e-4:
             raise ModelError(f"the {kind} reference lobe at data {level} carries no current")
         strong = np.abs(lobe) > 0.8 * np.max(np.abs(lobe))
-        plateau = float(np.mean(lobe[strong]))
+        plateau = float(np.median(lobe[strong]))
         edges = crossings(time[inside], lobe / plateau, 0.5)
         if edges.size < 2:
             raise ModelError(f"the {kind} reference lobe at data {level} has no clear edges")

@@ -248,3 +248,56 @@ def test_measure_spectrum_agrees_with_model_centre():
     assert model.centre_frequency(time, value) == pytest.approx(4e9, rel=0.005)
     with pytest.raises(measure.MeasurementError):
         model.centre_frequency(time[:4], value[:4])
+
+
+# CHAIN RECORD
+
+def synthetic_chain_record(launch=0.3e-9, window=100e-12, latency=120e-12, vdd=1.8):
+    """Taps and a current into pg as the chain bench lays them out, with trapezoid lobes."""
+    time = np.arange(0, 60e-9, STEP)
+    _, _, opens = model.chain_schedule(launch, window)
+    table = {"time": time}
+    taps = {0: np.zeros_like(time), 1: np.full_like(time, vdd), 2: np.zeros_like(time)}
+    current = np.zeros_like(time)
+    plateaus = {("sink", 1): -2.4e-3, ("source", 1): 2.0e-3, ("sink", 0): -1.2e-3, ("source", 0): 1.0e-3}
+    for (kind, level), start in zip(model.SCHEDULE, opens):
+        first, second = (0, 1) if kind == "sink" else (1, 2)
+        rising = np.clip((time - start) / 40e-12 + 0.5, 0, 1)
+        falling = np.clip((time - start - window) / 40e-12 + 0.5, 0, 1)
+        taps[first] = np.where(time < start + 2e-9, taps[first] + (vdd if first != 1 else -vdd) * rising, taps[first])
+        taps[second] = np.where(time < start + 2e-9, taps[second] + (-vdd if second == 1 else vdd) * falling,
+                                taps[second])
+        for k in (first, second):
+            rest = vdd if k == 1 else 0.0
+            taps[k] = np.where(time >= start + 2e-9, rest, taps[k])
+        on = np.clip((time - start - latency) / 30e-12 + 0.5, 0, 1)
+        off = np.clip((time - start - window - latency) / 30e-12 + 0.5, 0, 1)
+        current += plateaus[(kind, level)] * on * (1 - off)
+    for k in range(3):
+        table[f"v(b{k})"] = taps[k]
+    table["i(vsense)"] = current
+    return table, plateaus
+
+
+def test_lobes_read_from_a_chain_record():
+    table, plateaus = synthetic_chain_record()
+    tau, lobes = model.read_lobes(table, 1.8, 0.3e-9, 100e-12)
+    for key, plateau in plateaus.items():
+        measured, on, off = lobes[key]
+        assert measured == pytest.approx(plateau, rel=0.01)
+        # both edges reach half way at the decode latency after their tap
+        assert np.interp(0.5, on, tau) == pytest.approx(120e-12, abs=2e-12)
+        assert np.interp(0.5, off, tau) == pytest.approx(120e-12, abs=2e-12)
+
+
+def test_chain_record_with_no_lobe_fails():
+    table, _ = synthetic_chain_record()
+    table["i(vsense)"] = np.zeros_like(table["time"])
+    with pytest.raises(model.ModelError):
+        model.read_lobes(table, 1.8, 0.3e-9, 100e-12)
+
+
+def test_probe_cell_brings_out_the_starved_node():
+    text = model.probe_cell()
+    assert text.startswith(".subckt delay_cell_probe in out tap vbn vbp vdd vss stage1")
+    assert text.rstrip().endswith(".ends delay_cell_probe")

@@ -34,16 +34,17 @@ The chain bench drives b0, b1 and b2 with the waveforms recorded on the tap benc
 
 ## Agreement
 
-The bench model prints model.fc_error_pct, the model's N = 1 high f_c at code 15 against the transistors' at code 15 (one whole-macro transmission, the same deck as tx), and the locked row model_agreement holds it within 5 %. Runs of the bench alone (`python3 -m hutch_pulse.model --bench --core build/extracted/dl_core.spice --corner C`, dl_core extracted, other blocks schematic), and `signoff sim signoff/hutch_pulse.toml model --corner tt`, which printed the same tt figures:
+The bench model prints model.fc_error_pct, the model's N = 1 high f_c at code 15 against the transistors' at code 15 (one whole-macro transmission, the same deck as tx), and the locked row model_agreement holds it within 5 %. The table comes from runs of the bench alone (`python3 -m hutch_pulse.model --bench --core build/extracted/dl_core.spice --corner C`, dl_core extracted, other blocks schematic). `signoff sim signoff/hutch_pulse.toml model --corner tt` printed the same tt figures as the bench alone, on the code before the last change (the lobe plateau taken as a median), and the CI run named in the README gives the row's figures at tt, ss and ff.
+
 
 | Corner | Window 1 at code 15, model | f_c, model | f_c, transistors | Error |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 97.6 ps | 4.012 GHz | 4.070 GHz | -1.42 % |
-| ss, -40 C, 1.62 V | 125.2 ps | 3.567 GHz | 3.595 GHz | -0.79 % |
-| ff, 85 C, 1.98 V | 84.8 ps | 4.313 GHz | 4.358 GHz | -1.03 % |
-| ss, 85 C, 1.62 V (not a row) | 122.4 ps | 3.303 GHz | 3.405 GHz | -3.02 % |
-| sf, 27 C, 1.8 V (not a row) | 93.5 ps | 4.073 GHz | 4.150 GHz | -1.86 % |
-| fs, 27 C, 1.8 V (not a row) | 102.3 ps | 3.944 GHz | 3.950 GHz | -0.16 % |
+| tt, 27 C, 1.8 V | 97.6 ps | 4.010 GHz | 4.070 GHz | -1.47 % |
+| ss, -40 C, 1.62 V | 125.2 ps | 3.564 GHz | 3.595 GHz | -0.89 % |
+| ff, 85 C, 1.98 V | 84.8 ps | 4.310 GHz | 4.358 GHz | -1.09 % |
+| ss, 85 C, 1.62 V (not a row) | 122.4 ps | 3.301 GHz | 3.405 GHz | -3.06 % |
+| sf, 27 C, 1.8 V (not a row) | 93.5 ps | 4.070 GHz | 4.150 GHz | -1.93 % |
+| fs, 27 C, 1.8 V (not a row) | 102.3 ps | 3.940 GHz | 3.950 GHz | -0.24 % |
 
 The model reads low at every point. Part of that is the chain, which is not linear. For the reference lobe of the chain bench, the AC response applied to the measured lobe current gives a centre 1.0 % below the transient's at tt, 0.2 % below at ss and 1.2 % below at ff (development runs of the chain bench at code 15, outside any make target). The ss, 85 C point misses most because the delay there stops falling above code 16 (151.0 ps at code 16, 153.2 ps at code 31), which the window law cannot follow, so its fit is poorest near code 15.
 
@@ -53,7 +54,7 @@ ngspice devices make no noise in transient, and it has no periodic noise analysi
 
     sigma_t = sqrt(S_i D / 2) / I_path
 
-Each cell adds an independent error of this size to the edge, so the error walks down the line, and the records draw it from a seeded generator per symbol. With the mean window as D, `make model` gave 86 fs at tt, 105 fs at ss and 106 fs at ff per cell (rms of the pull-down and pull-up paths). These are estimates, and they move no figure of the records by a visible amount.
+Each cell adds an independent error of this size to the edge, so the error walks down the line, and the records draw it from a seeded generator per symbol. With the mean window as D, `make model` gave 85 fs at tt, 105 fs at ss and 106 fs at ff per cell (rms of the pull-down and pull-up paths). These are estimates, and they move no figure of the records by a visible amount.
 
 ## Long records
 
@@ -61,15 +62,15 @@ Each cell adds an independent error of this size to the edge, so the error walks
 
 | Corner | Code | f_c N = 1 | -10 dB band N = 1 | f_c N = 8 | -10 dB band N = 8 | Band ratio | Largest line |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 14 | 3.887 GHz | 7.09 GHz | 4.480 GHz | 1.67 GHz | 0.235 | 19.8 / 20.0 dB |
-| ss, -40 C, 1.62 V | 31 | 3.880 GHz | 7.03 GHz | 3.280 GHz | 1.24 GHz | 0.176 | 19.8 / 20.0 dB |
-| ff, 85 C, 1.98 V | 6 | 4.080 GHz | 7.58 GHz | 5.180 GHz | 1.95 GHz | 0.257 | 20.1 / 20.1 dB |
+| tt, 27 C, 1.8 V | 15 | 3.980 GHz | 7.16 GHz | 4.480 GHz | 1.69 GHz | 0.236 | 19.9 / 20.1 dB |
+| ss, -40 C, 1.62 V | 31 | 3.880 GHz | 7.01 GHz | 3.280 GHz | 1.24 GHz | 0.177 | 19.8 / 20.0 dB |
+| ff, 85 C, 1.98 V | 6 | 4.080 GHz | 7.59 GHz | 5.180 GHz | 1.95 GHz | 0.257 | 20.1 / 20.1 dB |
 
-Both PAM levels have the same sign, so the mean burst repeats every 10 ns and puts lines at the 100 MHz harmonics about 27 dB above the continuous part (model_psd.png in the run folder). The continuous part follows the difference of the high and the low burst, whose centre lies below that of the high burst alone (3.89 against 3.99 GHz at tt, code 14). A data scrambler does not remove these lines, because they come from the unipolar levels, not from the data.
+Both PAM levels have the same sign, so the mean burst repeats every 10 ns and puts lines at the 100 MHz harmonics about 27 dB above the continuous part (model_psd.png in the run folder). The continuous part follows the difference of the high and the low burst, whose centre lies below that of the high burst alone (3.98 against 4.01 GHz at tt, code 15). A data scrambler does not remove these lines, because they come from the unipolar levels, not from the data.
 
 ## The DAC weight fault
 
-The planted fault dac_weight_slip (tests/faults/dac_weight.patch) draws and netlists the bit-3 leg of the DAC with the 16 fingers of the bit-4 leg, so every code with bit 3 set carries 8 units too many. The model's window law keeps the designed weights, so at code 15, which has bit 3 set, the transistors run faster than the model. `signoff sim signoff/hutch_pulse.toml model --corner tt` on a patched copy, with the layout redrawn and extracted, printed a modelled window 1 of 96.3 ps (97.6 without the fault), f_c 4.035 GHz from the model against 4.297 GHz from the transistors, and fc_error_pct = 6.09, so model_agreement misses it at tt.
+The planted fault dac_weight_slip (tests/faults/dac_weight.patch) draws and netlists the bit-3 leg of the DAC with the 16 fingers of the bit-4 leg, so every code with bit 3 set carries 8 units too many. The model's window law keeps the designed weights, so at code 15, which has bit 3 set, the transistors run faster than the model. `signoff sim signoff/hutch_pulse.toml model --corner tt` on a patched copy, with the layout redrawn and extracted, printed a modelled window 1 of 96.3 ps (97.6 without the fault), f_c 4.033 GHz from the model (4.010 without the fault) against 4.297 GHz from the transistors (4.070 without), and fc_error_pct = 6.15, so model_agreement misses it at tt.
 
 ## First attempts
 
