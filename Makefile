@@ -7,7 +7,7 @@ LAYOUT := build/layout/dl_core.gds
 EXTRACTED := build/extracted/dl_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup counter flow layout layout-plot test unit signoff tx trim calibrate record plots model datasheet core-signoff clean
+.PHONY: all setup counter flow layout layout-plot test unit signoff tx trim calibrate record model datasheet core-signoff clean
 
 all: counter
 
@@ -89,11 +89,6 @@ else ifeq ($(RECORD),mismatch)
 else
 	$(PYTHON) -m hutch_pulse.records $(RECORD) --corner $(CORNER) $(if $(CODES),--codes $(CODES)) $(if $(CORE),--core $(CORE))
 endif
-
-# PLOTS
-# doc/pulses.png is generated here and committed
-plots: setup counter
-	$(PYTHON) -m hutch_pulse.plots
 
 core-signoff: setup layout
 	signoff run signoff/hutch_pulse_core.toml

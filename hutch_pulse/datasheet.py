@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import decks, measure, tx  # noqa: E402
+from . import decks, measure, power, tx  # noqa: E402
 from .spice import CORNERS, ROOT, Setup, SimulationError  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "hutch_pulse.toml"
@@ -453,6 +453,12 @@ def transmissions(code, folder, core):
         return {n: run.result() for n, run in runs.items()}
 
 
+def block_power(code, folder, core):
+    """Supply power of each block at tt, 27 C, 1.8 V, N = 8, alternating data, mW."""
+    setup = Setup.standalone("tt", 27, 1.8, folder, core)
+    return power.block_power(setup, code, 27, 1.8)
+
+
 # PLOTS
 
 def save(figure, path):
@@ -715,14 +721,21 @@ def document(inputs):
 
     # POWER
     power = [value for value in values if value.row == "supply_power"]
+    blocks = inputs["blocks"]
     out += ["## Power", ""]
     if power:
         figures = ", ".join(f"{value.value:.2f} {value.unit} at {value.where}" for value in power)
-        out += [f"The supply power has not been measured per block in any run. The whole macro draws {figures} "
-                f"with N = 8 and alternating data (tx bench, {EXTRACTED_CORE}, {run}).", ""]
+        out += [f"The whole macro draws {figures} with N = 8 and alternating data (tx bench, {EXTRACTED_CORE}, "
+                f"{run}).", ""]
     else:
-        out += [f"The supply power has not been measured per block in any run, and the {run} holds no value of "
-                f"supply_power.", ""]
+        out += [f"The {run} holds no value of supply_power.", ""]
+    total = sum(blocks.values())
+    out += [f"By block, from one transmission of the same kind with a supply for each block of the top level "
+            f"(hutch_pulse/power.py, tt, 27 C, 1.8 V, code {codes['tt']}, N = 8, data 1 0 1 0, {EXTRACTED_CORE}, "
+            f"run by make datasheet):", "",
+            "| Block | Power | Share |", "|---|---|---|"]
+    out += [f"| {cell(block)} | {value:.3f} mW | {100 * value / total:.1f} % |" for block, value in blocks.items()]
+    out += [f"| total | {total:.3f} mW | |", ""]
 
     # TRIM
     out += [
@@ -840,6 +853,7 @@ def gather(run, model_root, folder, core, output):
 
     # TRANSMISSIONS AND PLOTS
     records = transmissions(codes["tt"], Path(folder), core)
+    inputs["blocks"] = block_power(codes["tt"], Path(folder), core)
     inputs["output"].mkdir(parents=True, exist_ok=True)
     inputs["pictures"] = pictures = captions(inputs)
     plot_waveforms(records, pictures[0][1], pictures[0][0])

@@ -16,37 +16,42 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Take core_in_transmitter off the pending list", repeated with the same figures on commit "Record the search step's cost on the extracted core" (24 December 2026; `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap.
+Figures from the CI run on a clean clone of commit "Take the lobe plateau as a median, test the lobe reading, and bring the model note's figures up to date" (24 December 2026; `.ci/run` with an empty HOME, `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap. The datasheet (doc/datasheet.md, made by `make datasheet` from that run) gives every row, the pins, the operating conditions, the trim and the model.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
 | Code picked by the search | 14 | 24 | 7 | 24 | |
 | PAM symbols decoded wrong, N = 1 and N = 8 | 0 | 0 | 0 | 0 | 0 |
 | Centre frequency, N = 1 high | 4.04 GHz | 3.74 GHz | 4.05 GHz | 3.52 GHz | 3.4 to 4.6 GHz |
-| Centre frequency, N = 8 (not a row) | 4.52 GHz | 3.25 GHz | 5.27 GHz | 3.23 GHz | |
 | Amplitude, high, N = 1 / N = 8 | 146.1 / 238.0 mV | 140.2 / 201.4 mV | 123.2 / 204.2 mV | 105.2 / 160.8 mV | at least 80 mV (stretch 120) |
 | Ratio of high to low, N = 1 / N = 8 | 1.90 / 1.94 | 1.87 / 1.93 | 1.76 / 1.85 | 2.12 / 1.99 | 1.4 to 2.4 |
 | -10 dB bandwidth ratio, N = 8 over N = 1 | 0.226 | 0.174 | 0.255 | 0.171 | at most 0.4 |
-| Supply power, N = 8, alternating data | 15.63 mW | 11.74 mW | 21.13 mW | 13.13 mW | at most 16 mW (tt only) |
-| f_c at the picked code, 25 C, 1.8 V | 4.030 GHz | 4.006 GHz | 4.040 GHz | | 3.76 to 4.24 GHz |
+| Supply power, N = 8, alternating data | 15.63 mW | | | | at most 16 mW (tt only) |
+| f_c at the picked code, 25 C, 1.8 V | 4.029 GHz | 4.006 GHz | 4.040 GHz | | 3.76 to 4.24 GHz |
 | f_c step to the neighbouring codes | 1.36 % | 0.57 % | 1.04 % | | at most 3 % |
 | f_c at the picked code, 8 mismatch samples at tt | 3.861 to 4.134 GHz | | | | 3.76 to 4.24 GHz |
 | Ring start, codes 0 and 31 | 4.16 / 1.65 ns | 2.74 / 5.58 ns | 3.40 / 1.34 ns | | at most 100 ns |
 | Phase margin of the two follower loops | 74.1 / 73.3 deg | 73.5 / 72.6 deg | 80.0 / 79.3 deg | | at least 45 deg |
 | Lobe reference start-up after the supply ramp | 144 ns | 340 ns | 122 ns | | at most 1000 ns |
+| Model against transistors, N = 1 f_c at code 15 (model bench) | 1.47 % | 0.89 % | 1.09 % | | at most 5 % |
+| Counter through the flow: setup and hold slack, router violations (routed, slow and fast Liberty) | 0.86 / 0.11 ns, 0 | | | | at least 0, 0 |
 | Drawn core alone: ring step at the code nearest the target (core bench, extracted) | 0.50 % (code 13) | 0.09 % (code 23) | 1.00 % (code 5) | | at most 3 % |
 
-Every locked row that is built is met at every corner with the drawn core in the transmitter. Each tap is taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff, made on the extracted core (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). The crossings (doc/notes/crossings.md) were run on the schematic core before it was drawn and have not been rerun on the extracted core.
+Every locked row is met at every corner with the drawn core in the transmitter, and both configurations ended SIGNOFF PASS, the transmitter's with its three planted faults (counter window, ring gate polarity, DAC weight) caught and the core's with its layout fault caught. Each tap is taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff, made on the extracted core (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). The crossings (doc/notes/crossings.md) were run on the schematic core before it was drawn and have not been rerun on the extracted core.
 
-The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS and capacitance extraction, 188.0 by 47.5 um, with the planted layout fault caught by LVS, and that configuration ended SIGNOFF PASS. The delay line and its tap buffers are drawn as standard-cell rows with shared wells and tap strips, which leaves 1 to 2 fF of wire on each node of a cell where the first floorplan had 5 to 7 fF, and the cells were sized for that wiring (doc/notes/dl_core-layout.md). The transmitter configuration ended SIGNOFF OPEN with exit 0: the model, the counter's flow and their rows are not built yet. Nothing of the transmitter is signed off.
+The trim is not yet good where the passives do not follow the transistors. Outside CI, on the extracted core, the search picks codes that give 4.367 GHz at ss with low res and cap and 3.629 GHz at ff with high res and cap, outside the specification's 6 %, because the test-mode ring holds none of the output chain's passives. These points are not corners of the configuration yet, so no row fails, and signoff/pending lists the miss.
 
-![Output pulses and spectra, schematic, tt, 27 C, 1.8 V](doc/pulses.png)
+The model (hutch_pulse/model.py, doc/notes/model.md) takes the cell delays from tap benches of the drawn core at codes 0, 6, 16 and 31, fits each window as a + b / (20 + code), and passes the lobe trains through the output chain's response from a short bench at the same corner. It agrees with the transistors within 1.5 % at code 15, which it was not fitted on, and builds 10,000-symbol PAM records with their PSD and an edge jitter estimate from .noise. The counter goes through the stock OpenROAD flow for sky130hd (doc/notes/counter-flow.md).
 
-doc/pulses.png is made by `make plots` (hutch_pulse/plots.py) with the first-cut output chain, schematic, tt, 27 C, 1.8 V, at the code of its own search; it has not been redrawn for the third output chain or the plain-node taps.
+The drawn core (signoff/hutch_pulse_core.toml, extracted) passes DRC, LVS and capacitance extraction, 188.0 by 47.5 um. The delay line and its tap buffers are drawn as standard-cell rows with shared wells and tap strips, which leaves 1 to 2 fF of wire on each node of a cell where the first floorplan had 5 to 7 fF, and the cells were sized for that wiring (doc/notes/dl_core-layout.md). Every other block is simulated as a schematic, so the transmitter as a whole is signed off on its schematics with the core extracted, not on a layout.
+
+![Output bursts, dl_core extracted, other blocks schematic, tt, 27 C, 1.8 V, code 14](doc/datasheet_pulses.png)
 
 ![dl_core layout](doc/dl_core_layout.png)
 
-The figures at every corner, and every row that is not met yet, are in signoff/pending, which CI prints.
+Supply power by block at tt, code 14, N = 8 and alternating data (datasheet, one transmission with a supply per block, extracted core, other blocks schematic) against the plan's budget: the balun takes 9.74 mW against 11.0 mW budgeted for its pair and followers, dl_core with its mirrors and DAC 3.68 mW against 2.8 mW, the units, demultiplexer and clock buffer 0.81 mW against 0.9 mW, and pg_cascode (0.42 mW) and the filter's bias dividers (0.94 mW) were not budgeted. The total is 15.63 mW against the plan's 14.7 mW and the specification's 16 mW.
+
+Every row or case that is not met yet is in signoff/pending, which CI prints.
 
 ## Running it
 
@@ -86,8 +91,11 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same with the drawn core in the transmitter, commit "Take core_in_transmitter off the pending list" | 21.8 min | 119.5 min |
 | the same, commit "Record the search step's cost on the extracted core", with the same figures | 20.6 min | 115.3 min |
 | one search step of that run (tt, code 16, nominal): the deck with the schematic core and with the extracted core, started together beside other jobs | | 39.2 s and 74.0 s |
+| the whole CI with the model bench, the DAC weight fault and the counter's flow added, commit "Take the lobe plateau as a median, test the lobe reading, and bring the model note's figures up to date" | 19.6 min | 105.4 min |
+| the model bench alone at one corner (four tap benches, the chain bench, two .noise runs and one transmission), `python3 -m hutch_pulse.model --bench` at tt | 1.2 min | 1.2 min |
+| the counter's flow alone, `bash flow/run.sh`, NUM_CORES = 2 (doc/notes/counter-flow.md) | 1.4 min | 1.9 min |
 
-The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The last CI run took 19.6 minutes of wall time and 105.4 CPU-minutes on this machine's 8 cores, with the model, its fault and the flow added, against 115.3 and 119.5 CPU-minutes for the runs before them. The model bench at three corners, the DAC weight fault and the flow add about 10 CPU-minutes together, so the difference is the machine's load, not a saving. The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
