@@ -58,7 +58,7 @@ Each cell adds an independent error of this size to the edge, so the error walks
 
 ## Long records
 
-`make model CORNER=C` builds the model at the corner and sends 10,000 symbols of seeded random data (seed 1) at N = 1 and N = 8 through it on a 5 ps grid, at the code whose modelled f_c lies nearest 4.0 GHz at that corner's supply and temperature (CODE= overrides it). The PSD is a Welch estimate with 1 us Hann segments overlapping by half (1 MHz resolution). Its centre and -10 dB bandwidth are taken on a 50 MHz running median, which takes out the lines, and the largest line is the largest bin over the mean PSD inside the -10 dB band. Figures of `make model` (model, dl_core extracted benches):
+`make model CORNER=C` builds the model at the corner and sends 10,000 symbols of seeded random data (seed 1) at N = 1 and N = 8 through it on a 5 ps grid, at the code whose modelled f_c lies nearest 4.0 GHz at that corner's supply and temperature (CODE= overrides it). The PSD is a Welch estimate with 1 us Hann segments overlapping by half (1 MHz resolution). Its centre and -10 dB bandwidth are taken on a 50 MHz running median, which takes out the lines, and the largest line is the largest bin over the mean PSD within half that bandwidth on either side of the centre. Figures of `make model` (model, dl_core extracted benches):
 
 | Corner | Code | f_c N = 1 | -10 dB band N = 1 | f_c N = 8 | -10 dB band N = 8 | Band ratio | Largest line |
 |---|---|---|---|---|---|---|---|
