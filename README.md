@@ -16,7 +16,7 @@ The pulse comes from a current-starved delay line of eight cells whose taps driv
 
 ## Results
 
-Figures from the CI run on a clean clone of commit "Take the lobe plateau as a median, test the lobe reading, and bring the model note's figures up to date" (24 December 2026; `.ci/run` with an empty HOME, `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap. The datasheet (doc/datasheet.md, made by `make datasheet` from that run) gives every row, the pins, the operating conditions, the trim and the model.
+Figures from the CI runs on clean clones of commits "Take the lobe plateau as a median, test the lobe reading, and bring the model note's figures up to date" and "Measure the supply power of each block, generate the datasheet from the CI run, and drop the first-cut pulse plot", which gave the same figures (24 December 2026; `.ci/run` with an empty HOME, `signoff run` on both configurations, build/signoff/*/spec/table.md). The transmitter runs with dl_core extracted from its layout (capacitance) and every other block schematic; signoff's table labels these rows "schematic" because some blocks are. The trim search runs at 25 C and 1.8 V on each process corner and its code is held; the ss 85 C column holds the ss code at 85 C and 1.62 V with high res and cap. The datasheet (doc/datasheet.md, made by `make datasheet` from the second run) gives every row, the pins, the operating conditions, the trim and the model.
 
 | Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit |
 |---|---|---|---|---|---|
@@ -92,10 +92,11 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same, commit "Record the search step's cost on the extracted core", with the same figures | 20.6 min | 115.3 min |
 | one search step of that run (tt, code 16, nominal): the deck with the schematic core and with the extracted core, started together beside other jobs | | 39.2 s and 74.0 s |
 | the whole CI with the model bench, the DAC weight fault and the counter's flow added, commit "Take the lobe plateau as a median, test the lobe reading, and bring the model note's figures up to date" | 19.6 min | 105.4 min |
+| the same, commit "Measure the supply power of each block, generate the datasheet from the CI run, and drop the first-cut pulse plot", with the same figures | 18.8 min | 99.3 min |
 | the model bench alone at one corner (four tap benches, the chain bench, two .noise runs and one transmission), `python3 -m hutch_pulse.model --bench` at tt | 1.2 min | 1.2 min |
 | the counter's flow alone, `bash flow/run.sh`, NUM_CORES = 2 (doc/notes/counter-flow.md) | 1.4 min | 1.9 min |
 
-The last CI run took 19.6 minutes of wall time and 105.4 CPU-minutes on this machine's 8 cores, with the model, its fault and the flow added, against 115.3 and 119.5 CPU-minutes for the runs before them. The model bench at three corners, the DAC weight fault and the flow add about 10 CPU-minutes together, so the difference is the machine's load, not a saving. The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The last two CI runs took 19.6 and 18.8 minutes of wall time and 105.4 and 99.3 CPU-minutes on this machine's 8 cores, with the model, its fault and the flow added, against 115.3 and 119.5 CPU-minutes for the runs before them. The model bench at three corners, the DAC weight fault and the flow add about 10 CPU-minutes together, so the difference is the machine's load, not a saving. The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
