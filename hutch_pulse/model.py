@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, measure, tx
+from .ring_start import crossings
 from .spice import ROOT, Setup, SimulationError, corner, read_table, run
 
 # The starving current is I_u (BASE_UNITS + code), so each window follows
@@ -101,14 +102,6 @@ wrdata {output} v(clk) {taps}
 .endc
 .end
 """
-
-
-def crossings(time, value, level):
-    """Times at which value crosses level, linearly interpolated."""
-    above = value > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def read_edges(table, vdd, after=1e-9):
