@@ -207,6 +207,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - Starving devices, pseudo-nMOS loads and masters made 1.5 times wider at the same current: vbp is 0.15 V there and 0.20 V at code 18 (whole macro, schematic, transmit deck, before the symbol). Still below the 0.3 V asked for, so the DAC loses some current at ss, -40 C, 1.62 V; the held code at ss is 17, and centre_frequency there is met (3.87 GHz). On the drawn core, with the cells sized for its wiring (unit of 9 uA), vbp is 0.17 V at ss, -40 C, 1.62 V and code 24 (extracted, a .op of dl_core), still below 0.3 V. The vbn master was made twice as wide there, because vbn had left the pMOS copy XM14 only 0.49 V of drain headroom at ss, 25 C, 1.8 V and code 28; it now has 0.57 V or more at ss, -40 C, 1.62 V. The held code at ss is now 24, and centre_frequency there is met (3.74 GHz, extracted core, the CI run named in the README).
      - centre_frequency at ss at the held code.
+   * - R35
+     - The datasheet marked the 120 mV stretch met beside 105.2 mV at ss, 85 C, 1.62 V, called weakest; ff there gives 82.7 mV.
+     - minor
+     - Both now say where it is judged and missed.
+     - The datasheet and README.
 
 Planted faults
 --------------

@@ -288,6 +288,14 @@ LINES = (
 )
 COLUMNS = (("tt", "tt"), ("ss", "ss"), ("ff", "ff"), (HOT, "ss, 85 C, 1.62 V"))
 
+# A stretch row's figure at 85 C and 1.62 V that no row judges. The lowest amplitude found over the ranges is typed
+# in from doc/notes/crossings.md ("On the drawn core", whole macro, ff code held, outside CI), because no run
+# that this generator reads holds it.
+HOT_POINT = "85 C and 1.62 V"
+OUTSIDE = {"amplitude_high_stretch": ("ff", 82.7, "N = 1 high, code 7, drawn core, outside CI, "
+                                                  "doc/notes/crossings.md")}
+NOT_RUN_HOT = "tt"
+
 
 def column_of(value, line):
     conditions = " ".join(f"{name}={text}" for name, text in value.conditions)
@@ -335,7 +343,6 @@ def limit_text(limit, unit):
 
 def results_table(values, table, rows, codes):
     """Markdown lines of the transmitter's results, and the table rows that they leave out."""
-    by_about = {entry.about: entry for entry in table}
     used = set()
     lines = ["| Figure | tt | ss | ff | ss, 85 C, 1.62 V | Limit | Status | View |", "|---" * 8 + "|"]
     held = [str(codes[column]) if column in codes else "" for column, _ in COLUMNS]
@@ -343,19 +350,16 @@ def results_table(values, table, rows, codes):
     for line in LINES:
         limits, statuses, benches = [], {}, set()
         for name in line.rows:
-            if name not in rows:
-                raise DatasheetError(f"the configuration has no row {name}")
-            figure, about = rows[name]
-            entry = by_about.get(about)
-            if entry is None:
-                raise DatasheetError(f"table.md has no line for row {name} ('{about}')")
+            entry = table_entry(table, rows, name)
+            figure = rows[name][0]
             used.add(entry.about)
             benches.add(figure.split(".")[0])
             text = limit_text(entry.limit, entry.unit)
             text = f"stretch {text}" if "(stretch)" in entry.status else text
             if text and text not in limits:
                 limits.append(text)
-            statuses[name] = plain_status(entry.status)
+            statuses[name] = (stretch_status(name, entry, line, values) if "(stretch)" in entry.status
+                              else plain_status(entry.status))
         if len(set(statuses.values())) == 1:
             status = next(iter(statuses.values()))
         else:
@@ -365,6 +369,52 @@ def results_table(values, table, rows, codes):
                      f"| {'; '.join(views)} |")
     others = [entry for entry in table if entry.about not in used]
     return lines, others
+
+
+def stretch_status(name, entry, line, values):
+    """A stretch row's status: where signoff judges it, and how it fares at 85 C and 1.62 V, where it judges none."""
+    minimum = lower_limit(name, entry)
+    # signoff judges the stretch row where the line's first row, with the same figure and corners, is judged
+    own = [value for value in values if value.row == name] or [value for value in values if value.row == line.rows[0]]
+    judged = [label for column, label in COLUMNS if any(column_of(value, line) == column for value in own)]
+    if not judged:
+        raise DatasheetError(f"the run holds no value of stretch row {name} or of {line.rows[0]}")
+    status = plain_status(entry.status).replace(" (stretch)", "")
+    text = f"{status} at {spoken(judged)}"
+    hot = [value.value for value in values if value.row in line.rows and column_of(value, line) == HOT]
+    missed, reached = [], []
+    if hot:
+        (missed if min(hot) < minimum else reached).append(f"{min(hot):.1f} {entry.unit} at {HOT.split()[0]}")
+    if name in OUTSIDE:
+        process, figure, source = OUTSIDE[name]
+        (missed if figure < minimum else reached).append(f"{figure:.1f} {entry.unit} at {process} ({source})")
+    if reached:
+        text += f", reached at {HOT_POINT}: {', '.join(reached)}"
+    if missed:
+        text += f", missed at {HOT_POINT}: {', '.join(missed)}"
+    if name in OUTSIDE:
+        text += f", at {NOT_RUN_HOT} not run there on the present design"
+    return text
+
+
+def lower_limit(name, entry):
+    found = re.fullmatch(r"at least (\S+)", entry.limit)
+    if found is None:
+        raise DatasheetError(f"row {name} has no lower limit alone ('{entry.limit}')")
+    return float(found.group(1))
+
+
+def table_entry(table, rows, name):
+    if name not in rows:
+        raise DatasheetError(f"the configuration has no row {name}")
+    entry = next((entry for entry in table if entry.about == rows[name][1]), None)
+    if entry is None:
+        raise DatasheetError(f"table.md has no line for row {name} ('{rows[name][1]}')")
+    return entry
+
+
+def spoken(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def plain_status(status):
@@ -641,6 +691,23 @@ def cell(text):
     return str(text).replace("|", r"\|")
 
 
+def corners_text(table, rows):
+    """The sentence that introduces the table of corners, with the lowest amplitude found over the ranges."""
+    process, lowest, source = OUTSIDE["amplitude_high_stretch"]
+    floor = lower_limit("amplitude_high", table_entry(table, rows, "amplitude_high"))
+    for name in ("amplitude_high", "amplitude_high_ss_hot"):
+        worst = table_entry(table, rows, name).worst
+        if not worst or float(worst) < lowest:
+            raise DatasheetError(f"row {name} gives {worst or 'no figure'} against the lowest amplitude typed in "
+                                 f"from doc/notes/crossings.md ({lowest} mV)")
+    return ("The results are given at three process corners, each with its own supply and temperature, and at ss "
+            f"at {HOT_POINT}, the weakest bias of the balun. The lowest amplitude found over the ranges is at "
+            f"{process}, {HOT_POINT} ({lowest:.1f} mV, {source}), {100 * (lowest / floor - 1):.0f} % over the "
+            f"specification's {floor:g} mV. Of the four crossings of doc/notes/crossings.md, the whole macro with "
+            f"the drawn core has been run at that one and at ss, -40 C, 1.98 V with high res and cap, and "
+            f"{NOT_RUN_HOT} at {HOT_POINT} has not been run on the present design.")
+
+
 def document(inputs):
     """The markdown of the datasheet."""
     report, values, codes, models = inputs["report"], inputs["values"], inputs["codes"], inputs["models"]
@@ -680,8 +747,7 @@ def document(inputs):
         "| Reference current into iref | | 20 | | uA |",
         "| Load on each of txp and txn, to ground | | 50 ohm with 300 fF of pad | | |",
         "",
-        "The results are given at three process corners, each with its own supply and temperature, and at the "
-        "project's weakest point for the balun's bias:",
+        corners_text(inputs["table"], inputs["rows"]),
         "",
         "| Corner | Transistors | Resistors and capacitors | Supply | Temperature |",
         "|---|---|---|---|---|",

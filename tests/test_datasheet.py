@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from pathlib import Path
 
@@ -184,3 +185,67 @@ def test_run_without_a_row_of_the_configuration_stops():
     rows = datasheet.read_rows(datasheet.CONFIG)
     with pytest.raises(DatasheetError, match="table.md has no line for row"):
         datasheet.results_table(datasheet.read_values(VALUES), datasheet.read_table(TABLE), rows, {"tt": 14})
+
+
+# STRETCH ROW AND THE LOWEST AMPLITUDE
+
+AMPLITUDE_LINE = ("amplitude_high", "amplitude_high_stretch", "amplitude_high_ss_hot")
+
+
+def hot_amplitude(value):
+    return datasheet.Value("amplitude_high_ss_hot", datasheet.HOT, "ss", (("temp", "85"), ("vdd", "1.62")), None,
+                           value, "mV", "schematic")
+
+
+def stretch_entry():
+    return next(entry for entry in datasheet.read_table(TABLE) if "(stretch)" in entry.status)
+
+
+def test_stretch_status_names_where_it_is_judged_and_missed():
+    values = datasheet.read_values(VALUES) + [hot_amplitude(105.2), hot_amplitude(160.8)]
+    text = datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
+    assert text.startswith("met at tt, missed at 85 C and 1.62 V: 105.2 mV at ss, 82.7 mV at ff (")
+    assert text.endswith(", at tt not run there on the present design")
+    assert "(stretch)" not in text
+
+
+def test_stretch_status_keeps_a_hot_figure_that_reaches_it_apart():
+    values = datasheet.read_values(VALUES) + [hot_amplitude(130.0)]
+    text = datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
+    assert "reached at 85 C and 1.62 V: 130.0 mV at ss, missed at 85 C and 1.62 V: 82.7 mV at ff" in text
+
+
+def test_stretch_row_without_values_stops():
+    values = [value for value in datasheet.read_values(VALUES) if not value.row.startswith("amplitude")]
+    with pytest.raises(DatasheetError, match="no value of stretch row"):
+        datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
+
+
+def test_stretch_row_without_a_lower_limit_stops():
+    entry = dataclasses.replace(stretch_entry(), limit="at most 120")
+    with pytest.raises(DatasheetError, match="no lower limit"):
+        datasheet.stretch_status("amplitude_high_stretch", entry, line_of(AMPLITUDE_LINE),
+                                 datasheet.read_values(VALUES))
+
+
+def test_corners_text_gives_the_lowest_amplitude_against_the_limit(tmp_path):
+    rows = datasheet.read_rows(datasheet.CONFIG)
+    path = tmp_path / "table.md"
+    lines = [f"| {rows[name][1]} | at least 80 | {worst} | mV | ss | {worst} | 238 | met on the schematic |"
+             for name, worst in (("amplitude_high", "123.2"), ("amplitude_high_ss_hot", "105.2"))]
+    path.write_text(TABLE.read_text() + "\n".join(lines) + "\n")
+    text = datasheet.corners_text(datasheet.read_table(path), rows)
+    assert "at ss at 85 C and 1.62 V, the weakest bias of the balun" in text
+    assert "ff, 85 C and 1.62 V (82.7 mV, " in text and "3 % over the specification's 80 mV" in text
+    with pytest.raises(DatasheetError, match="table.md has no line for row amplitude_high"):
+        datasheet.corners_text(datasheet.read_table(TABLE), rows)
+
+
+def test_run_below_the_typed_in_lowest_amplitude_stops(tmp_path):
+    rows = datasheet.read_rows(datasheet.CONFIG)
+    lines = [f"| {rows[name][1]} | at least 80 | {worst} | mV | ss | {worst} | 238 | met on the schematic |"
+             for name, worst in (("amplitude_high", "123.2"), ("amplitude_high_ss_hot", "81.0"))]
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.read_text() + "\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match="amplitude_high_ss_hot gives 81.0"):
+        datasheet.corners_text(datasheet.read_table(path), rows)
