@@ -374,11 +374,10 @@ def results_table(values, table, rows, codes):
 def stretch_status(name, entry, line, values):
     """A stretch row's status: where signoff judges it, and how it fares at 85 C and 1.62 V, where it judges none."""
     minimum = lower_limit(name, entry)
-    # signoff judges the stretch row where the line's first row, with the same figure and corners, is judged
-    own = [value for value in values if value.row == name] or [value for value in values if value.row == line.rows[0]]
+    own = [value for value in values if value.row == name]
     judged = [label for column, label in COLUMNS if any(column_of(value, line) == column for value in own)]
     if not judged:
-        raise DatasheetError(f"the run holds no value of stretch row {name} or of {line.rows[0]}")
+        raise DatasheetError(f"the run holds no value of stretch row {name}")
     status = plain_status(entry.status).replace(" (stretch)", "")
     text = f"{status} at {spoken(judged)}"
     hot = [value.value for value in values if value.row in line.rows and column_of(value, line) == HOT]

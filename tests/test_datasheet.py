@@ -197,12 +197,19 @@ def hot_amplitude(value):
                            value, "mV", "schematic")
 
 
+def stretch_values():
+    """The case values with the stretch row beside amplitude_high, as signoff writes it."""
+    values = datasheet.read_values(VALUES)
+    return values + [dataclasses.replace(value, row="amplitude_high_stretch") for value in values
+                     if value.row == "amplitude_high"]
+
+
 def stretch_entry():
     return next(entry for entry in datasheet.read_table(TABLE) if "(stretch)" in entry.status)
 
 
 def test_stretch_status_names_where_it_is_judged_and_missed():
-    values = datasheet.read_values(VALUES) + [hot_amplitude(105.2), hot_amplitude(160.8)]
+    values = stretch_values() + [hot_amplitude(105.2), hot_amplitude(160.8)]
     text = datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
     assert text.startswith("met at tt, missed at 85 C and 1.62 V: 105.2 mV at ss, 82.7 mV at ff (")
     assert text.endswith(", at tt not run there on the present design")
@@ -210,13 +217,13 @@ def test_stretch_status_names_where_it_is_judged_and_missed():
 
 
 def test_stretch_status_keeps_a_hot_figure_that_reaches_it_apart():
-    values = datasheet.read_values(VALUES) + [hot_amplitude(130.0)]
+    values = stretch_values() + [hot_amplitude(130.0)]
     text = datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
     assert "reached at 85 C and 1.62 V: 130.0 mV at ss, missed at 85 C and 1.62 V: 82.7 mV at ff" in text
 
 
 def test_stretch_row_without_values_stops():
-    values = [value for value in datasheet.read_values(VALUES) if not value.row.startswith("amplitude")]
+    values = datasheet.read_values(VALUES)
     with pytest.raises(DatasheetError, match="no value of stretch row"):
         datasheet.stretch_status("amplitude_high_stretch", stretch_entry(), line_of(AMPLITUDE_LINE), values)
 
@@ -224,8 +231,7 @@ def test_stretch_row_without_values_stops():
 def test_stretch_row_without_a_lower_limit_stops():
     entry = dataclasses.replace(stretch_entry(), limit="at most 120")
     with pytest.raises(DatasheetError, match="no lower limit"):
-        datasheet.stretch_status("amplitude_high_stretch", entry, line_of(AMPLITUDE_LINE),
-                                 datasheet.read_values(VALUES))
+        datasheet.stretch_status("amplitude_high_stretch", entry, line_of(AMPLITUDE_LINE), stretch_values())
 
 
 def test_corners_text_gives_the_lowest_amplitude_against_the_limit(tmp_path):
