@@ -39,7 +39,7 @@ Figures from the CI runs on clean clones of commits "Take the lobe plateau as a 
 
 Every locked row is met at every corner with the drawn core in the transmitter, and both configurations ended SIGNOFF PASS, the transmitter's with its three planted faults (counter window, ring gate polarity, DAC weight) caught and the core's with its layout fault caught. Each tap is taken at the plain-inverter node of its cell, so window 1 (the N = 1 lobe) follows the starving current (doc/notes/dl_core-plain-node-taps.md); this change of tap scheme was reviewed first (doc/design_review.rst, R27 to R34). The trim reads K = f_c / f_ring at the code and at the counted ring between calibrations at ss, tt and ff, made on the extracted core (doc/notes/trim-k-over-code.md). The N = 8 centre is not trimmed and moves with the even windows (R31). The block benches of the crossings (doc/notes/crossings.md) ran on the schematic core before it was drawn; the whole macro with the drawn core has been run at two of the four crossings.
 
-The stretch amplitude of 120 mV is met at tt, ss and ff, the only points where signoff judges it, and missed at 85 C and 1.62 V: 105.2 mV at ss (the column above) and 82.7 mV at ff (N = 1 high, code 7, drawn core, outside CI, doc/notes/crossings.md). tt at 85 C and 1.62 V has not been run on the present design. The 82.7 mV at ff, 85 C and 1.62 V is the lowest amplitude found over the ranges, 3 % over the specification's 80 mV; ss at 85 C and 1.62 V, the column above, is the weakest bias of the balun, not the lowest amplitude.
+The stretch amplitude of 120 mV is met at tt, ss and ff, the only points where signoff judges it, and missed at 85 C and 1.62 V: 105.2 mV at ss (the column above) and 82.7 mV at ff (N = 1 high, code 7, drawn core, outside CI, doc/notes/crossings.md). tt at 85 C and 1.62 V has not been run on the present design. The 82.7 mV at ff, 85 C and 1.62 V is the lowest amplitude found over the ranges, 3 % over the specification's 80 mV; ss at 85 C and 1.62 V, the column above, is the weakest bias of the balun, not the lowest amplitude. signoff/pending lists the stretch miss.
 
 The trim is not yet good where the passives do not follow the transistors. Outside CI, on the extracted core, the search picks codes that give 4.367 GHz at ss with low res and cap and 3.629 GHz at ff with high res and cap, outside the specification's 6 %, because the test-mode ring holds none of the output chain's passives. These points are not corners of the configuration yet, so no row fails, and signoff/pending lists the miss.
 
