@@ -97,10 +97,11 @@ CPU time, one thread per ngspice run, on this machine's 8 cores:
 | the same, commit "Measure the supply power of each block, generate the datasheet from the CI run, and drop the first-cut pulse plot", with the same figures | 18.8 min | 99.3 min |
 | the same, commit "Take the model's crossings from the ring start measurement rather than a copy", with the same figures | 15.3 min | 78.3 min |
 | the same, commit "Say where the stretch amplitude is judged and missed, and give the lowest amplitude of the ranges", with the same figures | 25.0 min | 124.1 min |
+| the same, commit "List the stretch amplitude's miss at 85 C and 1.62 V in signoff/pending", with the same figures | 24.8 min | 121.0 min |
 | the model bench alone at one corner (four tap benches, the chain bench, two .noise runs and one transmission), `python3 -m hutch_pulse.model --bench` at tt | 1.2 min | 1.2 min |
 | the counter's flow alone, `bash flow/run.sh`, NUM_CORES = 2 (doc/notes/counter-flow.md) | 1.4 min | 1.9 min |
 
-The last four CI runs took 19.6, 18.8, 15.3 and 25.0 minutes of wall time and 105.4, 99.3, 78.3 and 124.1 CPU-minutes on this machine's 8 cores, with the model, its fault and the flow added and the same simulations in each, against 115.3 and 119.5 CPU-minutes for the runs before them. The model bench at three corners, the DAC weight fault and the flow add about 10 CPU-minutes together, so the difference is the machine's load, not a saving. The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
+The last five CI runs took 19.6, 18.8, 15.3, 25.0 and 24.8 minutes of wall time and 105.4, 99.3, 78.3, 124.1 and 121.0 CPU-minutes on this machine's 8 cores, with the model, its fault and the flow added and the same simulations in each, against 115.3 and 119.5 CPU-minutes for the runs before them. The model bench at three corners, the DAC weight fault and the flow add about 10 CPU-minutes together, so the difference is the machine's load, not a saving. The drawn core costs CPU time. Its extracted netlist holds 271 devices, because every finger of a device is extracted as a device of its own, and 745 capacitors, against 158 devices in the schematic, and a search step costs 1.9 times as much on it as on the schematic core (table above), so the whole CI went from 66.6 to 115.3 and 119.5 CPU-minutes on this machine. About 50 of the extra devices are the unit devices of the bias row, which only carry DC but are evaluated at every time step. That is 66 to 69 % of the run before the savings, above the 40 % aimed at, and within the budget of 30 minutes of wall time on 8 cores and 200 CPU-minutes. On 2 cores of this machine it comes to about 60 minutes. Another machine of this kind took 81 minutes of wall time and 561 CPU-minutes for the earlier commit, 3.2 times this machine's CPU time; at that rate the present CI would take about 370 to 382 CPU-minutes, 46 to 48 minutes of wall time on 8 cores and more than the 120 minutes that CI may take on 2 cores. The trim searches are most of it: 15 searches of five or six steps (tx at four points, trim at three corners and eight mismatch samples).
 
 ## Tools
 
